@@ -1,0 +1,41 @@
+# jolmix: make        runs the mixer's benches at the typical corner and prints their results tables
+#         make test   what CI runs: the measurement tests, the whole sign-off, the pending list
+#         make gmid   gm/ID tables of the kit's devices (generated into build/gmid, not committed)
+CONFIG  := signoff/jolmix.toml
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt
+
+.PHONY: all sim test unit signoff gmid clean
+
+all: sim
+
+BENCHES := mix conv flat cmfb startup iso noise
+
+sim:
+	@mkdir -p build; echo "Schematic at $(CORNER) (signoff sim, one bench at a time; logs in build/sim-BENCH.log)"; \
+	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
+	for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) > build/sim-$$bench.log 2>&1 || { cat build/sim-$$bench.log; exit 1; }; \
+	  tail -n +3 build/signoff/jolmix.sim.$$bench/spec/table.md; \
+	done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+test:
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "== signoff/pending: what is not met yet, each with its reason"; cat signoff/pending; \
+	echo "== wall time of make test: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+gmid:
+	$(PYTHON) tools/gmid.py --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+* jolmix cmfb: CMFB loop gain by Tian's method, broken between vcs_o (the DDA's output, driving)
+* and vcs (the I_pair sources' gates), with zero-value sources Vi and Ii; LO and RF at 0 (operating
+* point). The top's netlist is repeated here with the break. Prints vcs and cm_err_mv (IF common mode
+* less vref, mV) from the operating point; post (measure.py loop) prints ugb_mhz, and pm_deg only
+* where abs(cm_err_mv) <= 20 (DR-3).
+.include ../ip/jolmix.spice
+Vsup vdd 0 {vdd}
+Rrfp rfp 0 50
+Rrfn rfn 0 50
+Rlop lop 0 50
+Rlon lon 0 50
+xbias vcm vbt vbc vbp vlo vref vdd 0 jolmix_bias
+xlp vdd fp jolmix_choke
+xln vdd fn jolmix_choke
+xcore rfp rfn lop lon fp fn ifp ifn vcs vcs_o vcm vbt vbc vbp vlo vref vdd 0 jolmix_core
+xbuf ifp ifn outp outn vbp vdd 0 jolmix_buf
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+Vi vcs vcs_o dc 0 ac 1
+Ii 0 vcs_o dc 0 ac 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vcs_v = v(vcs)
+let cm_err = ((v(ifp) + v(ifn)) / 2 - v(vref)) * 1000
+echo "vcs = $&vcs_v"
+echo "cm_err_mv = $&cm_err"
+echo "$&cm_err" > cm_err.txt
+ac dec 20 1k 10g
+let va = v(vcs_o)
+wrdata tian1.dat va
+alter @vi[acmag] = 0
+alter @ii[acmag] = 1
+ac dec 20 1k 10g
+let ib = -i(vi)
+wrdata tian2.dat ib
+.endc

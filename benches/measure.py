@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Measurements of jolmix's benches, run after a deck (signoff's post) on what the deck wrote.
+
+Each command prints `name = number` lines and nothing for a figure it could not find. A missing
+or garbled input, or a window that is not whole periods of the frequency asked for, is an error
+(exit 2): never a zero or a silent skip.
+
+  gain    FILE --rf F --if F --window T0 T1 --name NAME
+          conversion gain in dB: DFT of v(outp)-v(outn) at the IF over DFT of v(rfp)-v(rfn)
+          at the RF, over the same window of whole periods of both.
+  flat    FILE... --rf F... --if F --window T0 T1
+          gain at each RF (gain_<MHz>_db) and var_db = max - min.
+  conv    FILE10 FILE264 --rf F --if F10 F264 --window10 T0 T1 --window264 T0 T1
+          gain_db (IF 10 MHz), gain_if264_db and if_dev_db = abs(G264 - G10).
+  startup FILE --i-design A
+          t_start_us: time from t=0 after which the supply current stays within 5% of its
+          final value (mean of the last 5% of the run); printed only if that final value lies
+          within 25% of the design current. i_final_ma always.
+  loop    FILE1 FILE2 --cm-err-mv X
+          CMFB loop gain by Tian's method from two AC runs (voltage then current injection):
+          ugb_mhz and pm_deg; pm_deg only where abs(cm_err_mv) <= 20.
+  iso     FILE --f F --window T0 T1 --emf V
+          lo_rf_db = 20 log10(differential LO EMF / DFT of v(rfp)-v(rfn) at F), and
+          lo_rf_cm_db the same for the common mode (v(rfp)+v(rfn))/2, which a symmetric
+          circuit does not cancel.
+"""
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The input can't give the figure: a missing or garbled file, or a bad window."""
+
+
+def load(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = []
+    for name in (word.lower() for word in lines[0]):
+        # wrdata writes a complex vector as two columns of one name: the second is its imaginary part.
+        names.append(name + "_im" if name in names else name)
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(words)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {name: data[:, k] for k, name in enumerate(names)}
+    scale = columns[names[0]]
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: the {names[0]} column goes backwards")
+    return columns
+
+
+def column(columns, name, path="data"):
+    if name.lower() not in columns:
+        raise MeasureError(f"{path}: no column {name}; it has {', '.join(columns)}")
+    return columns[name.lower()]
+
+
+def complex_column(columns, name, path="data"):
+    """A complex vector that wrdata wrote as two columns of one name (real, then imaginary)."""
+    return column(columns, name, path) + 1j * column(columns, name + "_im", path)
+
+
+def dft(t, v, freq, t0, t1):
+    """Complex amplitude of v at freq over [t0, t1], which must hold whole periods of freq."""
+    if not t1 > t0:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is empty or reversed")
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is outside the run [{t[0]:g}, {t[-1]:g}]")
+    cycles = freq * (t1 - t0)
+    if cycles < 1 or abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+        raise MeasureError(f"window of {t1 - t0:g} s is {cycles:.6g} periods of {freq:g} Hz, not a whole number")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    if len(tt) < 8 * round(cycles):
+        raise MeasureError(f"{len(tt)} points for {round(cycles)} periods of {freq:g} Hz: too few to integrate")
+    phasor = vv * np.exp(-2j * math.pi * freq * tt)
+    return 2 / (t1 - t0) * np.sum((phasor[1:] + phasor[:-1]) / 2 * np.diff(tt))
+
+
+def gain_db(columns, f_rf, f_if, t0, t1, path="data"):
+    t = columns[next(iter(columns))]
+    out = column(columns, "v(outp)", path) - column(columns, "v(outn)", path)
+    pin = column(columns, "v(rfp)", path) - column(columns, "v(rfn)", path)
+    a_if, a_rf = abs(dft(t, out, f_if, t0, t1)), abs(dft(t, pin, f_rf, t0, t1))
+    if a_rf == 0 or a_if == 0:
+        raise MeasureError(f"{path}: no signal (IF {a_if:g} V, RF {a_rf:g} V)")
+    return 20 * math.log10(a_if / a_rf)
+
+
+def spread_db(gains):
+    """Largest minus smallest gain: the flatness figure."""
+    if not gains:
+        raise MeasureError("no gains to compare")
+    return max(gains) - min(gains)
+
+
+def settle_time(t, i, share=0.05, tail=0.05):
+    """Time after which i stays within share of its final value (mean of the last tail of the run)."""
+    final = float(np.mean(i[t >= t[-1] - tail * (t[-1] - t[0])]))
+    if final == 0:
+        raise MeasureError("the final current is zero")
+    outside = np.nonzero(np.abs(i - final) > share * abs(final))[0]
+    if len(outside) == 0:
+        return float(t[0]), final
+    last = outside[-1]
+    if last + 1 >= len(t):
+        raise MeasureError("the current is still outside its band at the end of the run")
+    return float(t[last + 1]), final
+
+
+def tian(v1, i2):
+    """Loop gain by Tian's method: two AC runs at one break, a zero-value voltage source Vi from the
+    driving node a to the driven node b (v(b) = v(a) + Vi) and a zero-value current source Ii into a.
+    Run 1, Vi = 1: v1 = v(a). Run 2, Ii = 1: i2 = the current through Vi from a into b.
+    Middlebrook's double injection: Tv = -v(a)/v(b), Ti = i(into a's side)/i(into b's side),
+    T = (Tv*Ti - 1) / (Tv + Ti + 2); T > 0 at low frequency is negative feedback."""
+    tv = -v1 / (v1 + 1)
+    ti = (1 - i2) / i2
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def margins(freq, loop):
+    """Unity-gain frequency and phase margin (180 + phase of T there, the phase taken from 0 at the
+    lowest frequency). None for both where |T| does not start above 1 and fall through it."""
+    mag = np.abs(loop)
+    below = np.nonzero(mag <= 1)[0]
+    if mag[0] <= 1 or len(below) == 0:
+        return None, None
+    k = below[0]
+    lf, lm = np.log10(freq[k - 1:k + 1]), np.log10(mag[k - 1:k + 1])
+    x = lf[0] - lm[0] * (lf[1] - lf[0]) / (lm[1] - lm[0])
+    phase = np.unwrap(np.angle(loop))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    return 10 ** x, 180 + math.degrees(np.interp(x, np.log10(freq), phase))
+
+
+def emit(name, value):
+    if value is not None and math.isfinite(value):
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    sub = parser.add_subparsers(dest="what", required=True)
+    p = sub.add_parser("gain")
+    p.add_argument("file")
+    p.add_argument("--rf", type=float, required=True)
+    p.add_argument("--if", dest="f_if", type=float, required=True)
+    p.add_argument("--window", type=float, nargs=2, required=True)
+    p.add_argument("--name", default="gain_db")
+    p = sub.add_parser("flat")
+    p.add_argument("files", nargs="+")
+    p.add_argument("--rf", type=float, nargs="+", required=True)
+    p.add_argument("--if", dest="f_if", type=float, required=True)
+    p.add_argument("--window", type=float, nargs=2, required=True)
+    p = sub.add_parser("conv")
+    p.add_argument("file10")
+    p.add_argument("file264")
+    p.add_argument("--rf", type=float, required=True)
+    p.add_argument("--if", dest="f_if", type=float, nargs=2, required=True)
+    p.add_argument("--window10", type=float, nargs=2, required=True)
+    p.add_argument("--window264", type=float, nargs=2, required=True)
+    p = sub.add_parser("startup")
+    p.add_argument("file")
+    p.add_argument("--i-design", type=float, required=True)
+    p = sub.add_parser("loop")
+    p.add_argument("file1")
+    p.add_argument("file2")
+    p.add_argument("--cm-err-mv", type=float, required=True)
+    p = sub.add_parser("iso")
+    p.add_argument("file")
+    p.add_argument("--f", type=float, required=True)
+    p.add_argument("--window", type=float, nargs=2, required=True)
+    p.add_argument("--emf", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.what == "gain":
+            emit(args.name, gain_db(load(args.file), args.rf, args.f_if, *args.window, args.file))
+        elif args.what == "flat":
+            if len(args.files) != len(args.rf):
+                raise MeasureError(f"{len(args.files)} files for {len(args.rf)} frequencies")
+            gains = [gain_db(load(f), rf, args.f_if, *args.window, f) for f, rf in zip(args.files, args.rf)]
+            for rf, g in zip(args.rf, gains):
+                emit(f"gain_{rf / 1e6:.0f}_db", g)
+            emit("var_db", spread_db(gains))
+        elif args.what == "conv":
+            g10 = gain_db(load(args.file10), args.rf, args.f_if[0], *args.window10, args.file10)
+            g264 = gain_db(load(args.file264), args.rf, args.f_if[1], *args.window264, args.file264)
+            emit("gain_db", g10)
+            emit("gain_if264_db", g264)
+            emit("if_dev_db", abs(g264 - g10))
+        elif args.what == "startup":
+            data = load(args.file)
+            t = data[next(iter(data))]
+            isup = -column(data, "i(vsup)", args.file)
+            t_start, final = settle_time(t, isup)
+            emit("i_final_ma", final * 1e3)
+            if abs(final - args.i_design) <= 0.25 * args.i_design:
+                emit("t_start_us", t_start * 1e6)
+        elif args.what == "loop":
+            one, two = load(args.file1), load(args.file2)
+            f = one[next(iter(one))]
+            if len(f) != len(two[next(iter(two))]) or np.any(f != two[next(iter(two))]):
+                raise MeasureError("the two AC runs are not on the same frequencies")
+            v1 = complex_column(one, "va", args.file1)
+            i2 = complex_column(two, "ib", args.file2)
+            ugb, pm = margins(f, tian(v1, i2))
+            emit("ugb_mhz", ugb / 1e6 if ugb else None)
+            if abs(args.cm_err_mv) <= 20:
+                emit("pm_deg", pm)
+        elif args.what == "iso":
+            data = load(args.file)
+            t = data[next(iter(data))]
+            pin = column(data, "v(rfp)", args.file) - column(data, "v(rfn)", args.file)
+            leak = abs(dft(t, pin, args.f, *args.window))
+            emit("lo_rf_db", 20 * math.log10(args.emf / leak) if leak > 0 else None)
+            common = (column(data, "v(rfp)", args.file) + column(data, "v(rfn)", args.file)) / 2
+            leak_cm = abs(dft(t, common, args.f, *args.window))
+            emit("lo_rf_cm_db", 20 * math.log10(args.emf / leak_cm) if leak_cm > 0 else None)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,177 @@
+"""Tests of jolmix's own measurements (benches/measure.py): known answers, reversed inputs,
+both orders where a worst or a spread is picked, and missing or garbled input."""
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write_wave(path, t, **columns):
+    names = ["time", *columns]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for k, time in enumerate(t):
+            handle.write(" ".join(f"{value:.12e}" for value in [time, *(columns[name][k] for name in columns)]) + "\n")
+
+
+def mixer_wave(t, a_rf=5e-3, f_rf=4e9, a_if=10e-3, f_if=10e6, phase=0.3):
+    """Differential RF of a_rf at the pins and an IF of a_if at the outputs, on common-mode offsets."""
+    rf = a_rf / 2 * np.sin(2 * math.pi * f_rf * t)
+    out = a_if / 2 * np.sin(2 * math.pi * f_if * t + phase) + 0.2e-3 * np.sin(2 * math.pi * 2 * f_rf * t)
+    return {"v(outp)": 1.2 + out, "v(outn)": 1.2 - out, "v(rfp)": 1.35 + rf, "v(rfn)": 1.35 - rf}
+
+
+def test_gain_of_a_known_signal(tmp_path):
+    t = np.linspace(0, 300e-9, 60001)
+    write_wave(tmp_path / "w.dat", t, **mixer_wave(t))
+    gain = measure.gain_db(measure.load(tmp_path / "w.dat"), 4e9, 10e6, 200e-9, 300e-9)
+    assert gain == pytest.approx(20 * math.log10(2), abs=0.01)  # 10 mV over 5 mV; a factor 2 is 6 dB off
+
+
+def test_gain_on_an_uneven_time_grid(tmp_path):
+    rng = np.random.default_rng(7)
+    t = np.cumsum(rng.uniform(2e-12, 10e-12, 60000))
+    t = np.append(t[t < 300e-9], 300e-9)
+    write_wave(tmp_path / "w.dat", t, **mixer_wave(t, a_if=2.5e-3))
+    gain = measure.gain_db(measure.load(tmp_path / "w.dat"), 4e9, 10e6, 200e-9, 300e-9)
+    assert gain == pytest.approx(20 * math.log10(0.5), abs=0.02)
+
+
+def test_gain_is_the_same_for_an_inverted_output(tmp_path):
+    t = np.linspace(0, 300e-9, 60001)
+    wave = mixer_wave(t)
+    wave["v(outp)"], wave["v(outn)"] = wave["v(outn)"], wave["v(outp)"]
+    write_wave(tmp_path / "w.dat", t, **wave)
+    assert measure.gain_db(measure.load(tmp_path / "w.dat"), 4e9, 10e6, 200e-9, 300e-9) == pytest.approx(6.02, abs=0.01)
+
+
+def test_dft_refuses_reversed_window_and_part_periods():
+    t = np.linspace(0, 300e-9, 60001)
+    v = np.sin(2 * math.pi * 10e6 * t)
+    assert abs(measure.dft(t, v, 10e6, 200e-9, 300e-9)) == pytest.approx(1, abs=1e-4)
+    with pytest.raises(measure.MeasureError, match="reversed"):
+        measure.dft(t, v, 10e6, 300e-9, 200e-9)
+    with pytest.raises(measure.MeasureError, match="whole number"):
+        measure.dft(t, v, 10e6, 200e-9, 250e-9)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.dft(t, v, 10e6, 250e-9, 350e-9)
+
+
+def test_spread_in_both_orders():
+    assert measure.spread_db([9.0, 7.5, 8.2]) == pytest.approx(1.5)
+    assert measure.spread_db([7.5, 8.2, 9.0]) == pytest.approx(1.5)
+    assert measure.spread_db([9.0, 8.2, 7.5]) == pytest.approx(1.5)
+
+
+def test_settle_time_of_a_known_exponential():
+    t = np.linspace(0, 2e-6, 20001)
+    tau = 100e-9
+    i = 3.9e-3 * (1 - np.exp(-t / tau))
+    t_start, final = measure.settle_time(t, i)
+    assert final == pytest.approx(3.9e-3, rel=1e-3)
+    assert t_start == pytest.approx(tau * math.log(20), rel=0.01)  # within 5% after tau ln 20
+
+
+def test_settle_time_sees_an_overshoot_from_above():
+    t = np.linspace(0, 2e-6, 20001)
+    i = 3.9e-3 * (1 + 2 * np.exp(-t / 50e-9))
+    t_start, _ = measure.settle_time(t, i)
+    assert t_start == pytest.approx(50e-9 * math.log(40), rel=0.01)
+
+
+def test_startup_prints_nothing_for_a_dead_bias(tmp_path, capsys):
+    t = np.linspace(0, 2e-6, 2001)
+    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -1e-6 * np.ones_like(t)})
+    assert measure.main(["startup", str(tmp_path / "s.dat"), "--i-design", "3.9e-3"]) == 0
+    out = capsys.readouterr().out
+    assert "t_start_us" not in out and "i_final_ma = 0.001" in out
+
+
+def test_startup_prints_a_live_bias(tmp_path, capsys):
+    t = np.linspace(0, 2e-6, 20001)
+    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -3.8e-3 * (1 - np.exp(-t / 100e-9))})
+    assert measure.main(["startup", str(tmp_path / "s.dat"), "--i-design", "3.9e-3"]) == 0
+    out = capsys.readouterr().out
+    assert "t_start_us = 0.299" in out
+
+
+def test_missing_and_garbled_input_fail(tmp_path):
+    assert measure.main(["gain", str(tmp_path / "none.dat"), "--rf", "4e9", "--if", "1e7", "--window", "2e-7", "3e-7"]) == 2
+    assert measure.main(["gain", str(CASES / "garbled.dat"), "--rf", "4e9", "--if", "1e7", "--window", "2e-7", "3e-7"]) == 2
+    assert measure.main(["gain", str(CASES / "short_row.dat"), "--rf", "4e9", "--if", "1e7", "--window", "2e-7", "3e-7"]) == 2
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.gain_db({"time": np.arange(3.0), "v(outp)": np.zeros(3)}, 4e9, 1e7, 0, 1)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed, and CI installs it")
+def test_tian_loop_gain_of_a_known_loop(tmp_path):
+    shutil.copy(CASES / "tian_two_pole.sp", tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    subprocess.run(["ngspice", "-b", "tian_two_pole.sp"], cwd=tmp_path, check=True, capture_output=True,
+                   env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    one, two = measure.load(tmp_path / "tian1.dat"), measure.load(tmp_path / "tian2.dat")
+    f = one["frequency"]
+    loop = measure.tian(measure.complex_column(one, "va"), measure.complex_column(two, "ib"))
+    s = 2j * math.pi * f
+    z1 = 1 / (1 / 100e3 + s * 1.5915e-12)
+    known = 1e-3 * 0.1e-3 * z1 / (1 / 10e3 + s * 150e-15 + 1 / 1e6 + s * 10e-15)
+    assert np.max(np.abs(loop / known - 1)) < 1e-3
+    ugb, pm = measure.margins(f, loop)
+    ugb_known, pm_known = measure.margins(f, known)
+    assert ugb == pytest.approx(ugb_known, rel=0.01)
+    assert pm == pytest.approx(pm_known, abs=0.5)
+    assert 30 < pm_known < 80  # the case is a loop of moderate margin, so a sign slip shows
+
+
+def test_margins_of_known_loops():
+    f = np.logspace(3, 10, 2000)
+    s = 2j * math.pi * f
+    one_pole = 1000 / (1 + s / (2 * math.pi * 1e4))
+    ugb, pm = measure.margins(f, one_pole)
+    assert ugb == pytest.approx(1e7, rel=0.01) and pm == pytest.approx(90, abs=0.5)
+    two_pole = one_pole / (1 + s / (2 * math.pi * 1e7))
+    ugb, pm = measure.margins(f, two_pole)
+    assert pm == pytest.approx(51.8, abs=0.5)
+    assert measure.margins(f, 0.5 / (1 + s)) == (None, None)  # never above unity
+
+
+def test_loop_prints_no_margin_when_the_common_mode_is_off(tmp_path, capsys):
+    f = np.logspace(3, 10, 400)
+    s = 2j * math.pi * f
+    # A driver of transconductance gm into a (admittance ya), loading b (admittance yb):
+    # run 1 gives v1 = -(gm + yb)/S, run 2 gives i2 = yb/S, S = gm + ya + yb; T = gm/(ya + yb).
+    ya = yb = 1e-3
+    gm = (ya + yb) * 1000 / (1 + s / (2 * math.pi * 1e4))
+    v1, i2 = -(gm + yb) / (gm + ya + yb), yb / (gm + ya + yb)
+    for name, vec in (("one", v1), ("two", i2)):
+        key = "va" if name == "one" else "ib"
+        with open(tmp_path / f"{name}.dat", "w") as handle:
+            handle.write(f"frequency {key} {key}\n")
+            for k in range(len(f)):
+                handle.write(f"{f[k]:.12e} {vec[k].real:.12e} {vec[k].imag:.12e}\n")
+    assert measure.main(["loop", str(tmp_path / "one.dat"), str(tmp_path / "two.dat"), "--cm-err-mv", "5"]) == 0
+    assert "pm_deg = 90" in capsys.readouterr().out
+    assert measure.main(["loop", str(tmp_path / "one.dat"), str(tmp_path / "two.dat"), "--cm-err-mv", "-25"]) == 0
+    out = capsys.readouterr().out
+    assert "pm_deg" not in out and "ugb_mhz" in out
+
+
+def test_iso_of_a_known_leak(tmp_path, capsys):
+    t = np.linspace(0, 40e-9, 40001)
+    leak = 3e-6 * np.sin(2 * math.pi * 5e9 * t)  # 3 uV differential: 0.3 V / 3 uV is 100 dB
+    common = 30e-6 * np.cos(2 * math.pi * 5e9 * t)  # 30 uV common mode: 80 dB
+    write_wave(tmp_path / "i.dat", t, **{"v(rfp)": common + leak / 2, "v(rfn)": common - leak / 2})
+    assert measure.main(["iso", str(tmp_path / "i.dat"), "--f", "5e9", "--window", "20e-9", "40e-9", "--emf", "0.3"]) == 0
+    out = capsys.readouterr().out
+    assert "lo_rf_db = 100" in out and "lo_rf_cm_db = 80" in out
