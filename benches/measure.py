@@ -112,9 +112,14 @@ def spread_db(gains):
     return max(gains) - min(gains)
 
 
+def final_value(t, i, tail=0.05):
+    """The mean of the last tail of the run."""
+    return float(np.mean(i[t >= t[-1] - tail * (t[-1] - t[0])]))
+
+
 def settle_time(t, i, share=0.05, tail=0.05):
     """Time after which i stays within share of its final value (mean of the last tail of the run)."""
-    final = float(np.mean(i[t >= t[-1] - tail * (t[-1] - t[0])]))
+    final = final_value(t, i, tail)
     if final == 0:
         raise MeasureError("the final current is zero")
     outside = np.nonzero(np.abs(i - final) > share * abs(final))[0]
@@ -211,10 +216,11 @@ def main(argv=None):
             data = load(args.file)
             t = data[next(iter(data))]
             isup = -column(data, "i(vsup)", args.file)
-            t_start, final = settle_time(t, isup)
+            final = final_value(t, isup)
             emit("i_final_ma", final * 1e3)
+            # DR-5: a bias that is not running gives no start-up time, whatever its current does.
             if abs(final - args.i_design) <= 0.25 * args.i_design:
-                emit("t_start_us", t_start * 1e6)
+                emit("t_start_us", settle_time(t, isup)[0] * 1e6)
         elif args.what == "loop":
             one, two = load(args.file1), load(args.file2)
             f = one[next(iter(one))]

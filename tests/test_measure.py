@@ -98,6 +98,13 @@ def test_startup_prints_nothing_for_a_dead_bias(tmp_path, capsys):
     assert "t_start_us" not in out and "i_final_ma = 0.001" in out
 
 
+def test_startup_prints_nothing_for_a_dead_bias_still_decaying(tmp_path, capsys):
+    t = np.linspace(0, 2e-6, 2001)
+    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -1e-6 * (1 + 5 * np.exp(-t / 3e-6))})
+    assert measure.main(["startup", str(tmp_path / "s.dat"), "--i-design", "3.9e-3"]) == 0
+    assert "t_start_us" not in capsys.readouterr().out
+
+
 def test_startup_prints_a_live_bias(tmp_path, capsys):
     t = np.linspace(0, 2e-6, 20001)
     write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -3.8e-3 * (1 - np.exp(-t / 100e-9))})

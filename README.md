@@ -40,7 +40,45 @@ constant-gm bias with start-up complete it.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run, `signoff run signoff/jolmix.toml` of 2026-12-24 (the
+whole mixer on transistors, **schematic** with junction areas and estimated wire loads, the kit's
+combined models at each locked corner; verdict SIGNOFF OPEN). No figure here is extracted or from
+a model yet: the drawn core and the model are on signoff/pending. Corners: tt 1.8 V 27 C;
+ss_cold ss 1.71 V -20 C; ss_hot ss 1.71 V 85 C; ff_hot ff 1.89 V 85 C (passives high at ss, low
+at ff); fast-cold is ff 1.89 V -20 C.
+
+| Bench: figure | Limit | tt | ss_cold | ss_hot | ff_hot | Row |
+|---|---|---|---|---|---|---|
+| mix: gain_db, RF 4.000 GHz, IF 10 MHz | >= 5 dB (tt) | 9.14 | 11.30 | 9.23 | 6.11 | mix_tt met |
+| mix: p_mw, supply power, LO on | <= 12 mW (tt) | 6.94 | 5.93 | 5.86 | 8.38 | power met |
+| mix: v_sd_src, I_pair source V_SD (V) | >= 0.2 V (own row, DR-4) | 0.379 | 0.341 | 0.372 | 0.438 | src_headroom met |
+| mix: v_tail, pair's common source (V) | >= 0.3 V (own row, DR-7) | 0.408 | 0.363 | 0.378 | 0.468 | tail_headroom met |
+| conv: gain_db, RF 5.000 GHz, IF 10 MHz | >= 5 dB | 8.14 | 10.28 | 7.94 | 5.13 | gain_5g met on the schematic |
+| conv: gain_if264_db, IF 264 MHz | - | 8.24 | 10.33 | 7.81 | 5.22 | - |
+| conv: if_dev_db | <= 3 dB | 0.10 | 0.05 | 0.13 | 0.09 | if_264 met on the schematic |
+| flat: gain at 3.1 / 3.5 / 4.0 / 4.5 / 5.0 GHz (dB) | - | 8.28 / 8.96 / 9.14 / 8.79 / 8.14 | | | | - |
+| flat: var_db | <= 2 dB (tt) | 1.01 | | | | flatness met on the schematic |
+| offset: vos_mv sigma, 30 samples, LO 4.0 GHz | <= 5 mV (tt) | 2.86 (mean -0.08) | | | | offset met |
+| offset: vos_mv sigma, 30 samples, LO 3.1 GHz | <= 5 mV (tt, own row) | 3.25 | | | | offset_lo31 met |
+| offset: vos_mv sigma, 30 samples, LO 5.0 GHz | <= 5 mV (tt, own row) | 3.06 | | | | offset_lo50 met |
+| offset: i_pair_a_ma / i_pair_b_ma, mean (sigma) of 30 samples | - | 0.302 (0.015) / 0.302 (0.016) | | | | - |
+| cmfb: pm_deg | >= 50 deg | 84.6 | 84.7 | 85.1 | 85.1 | cmfb_pm met |
+| cmfb: pm_deg at fast-cold | >= 50 deg | | | | 83.9 (fast-cold) | cmfb_pm_fc met |
+| cmfb: ugb_mhz | - | 6.90 | 6.48 | 5.23 | 6.78; 9.15 fast-cold | - |
+| cmfb: vcs (V) | - | 0.708 | 0.525 | 0.701 | 0.907; 0.734 fast-cold | - |
+| cmfb: cm_err_mv | within 20 mV (own row, DR-3) | 2.98 | 1.70 | 3.06 | 5.10; 3.11 fast-cold | cmfb_cm met |
+| startup: t_start_us | <= 1 us | 0.341 | 0.452 | 0.400 | 0.308 | startup met |
+| startup: i_final_ma | within 25% of 3.9 mA for a value | 3.85 | 3.47 | 3.43 | 4.44 | - |
+| startup: i_leg_ua, start-up leg after start | - | 2e-17 | 1e-18 | 2e-14 | 8e-14 | - |
+| noise: nf_dsb_db (estimate from .noise) | <= 12 dB (stretch) | 14.2 | 12.8 | 15.2 | 16.2 | nf_dsb missed (stretch, on pending) |
+| iso: lo_rf_db, differential | >= 40 dB (stretch) | 294 | 310 | 307 | 300 | lo_rf_iso met on the schematic |
+| iso: lo_rf_cm_db, common mode | - | 121.2 | 121.6 | 123.5 | 121.7 | - |
+
+The differential LO leak at the RF pins of the perfectly symmetric schematic is at ngspice's
+numerical floor, so lo_rf_db (294 to 310 dB) says nothing yet about the product: the drawn core's
+asymmetry and mismatch set it. iip3 and model_match are not measured: the model is not built.
+The planted fault "start-up leg cut" is caught (the startup row fails with it). What is not met
+or not built stands in signoff/pending with its reason.
 
 ## Use
 

@@ -67,3 +67,33 @@ Each failure met while designing, with its cause and its fix. Figures come from 
 - Seen: noise bench: 'indexing a scalar (onoise_spectrum)', 'no such plot named noise3'.
 - Cause: a one-point .noise leaves onoise_spectrum a scalar, and the plots' numbering differs.
 - Fix: read onoise_spectrum right after each noise run, from the current plot.
+
+### The supply current left the start-up bench's window at ff_hot; gain at 5 GHz fell under 5 dB
+- Seen: first whole `signoff run` (schematic): supply current 2.99 mA at ss_cold, 3.83 mA at tt,
+  5.08 mA at ff_hot. At ff_hot the startup bench gave no t_start_us (DR-5: no value unless the
+  final current lies within 25% of 3.9 mA), so the startup row failed there and the start-up
+  fault could catch nothing; conv gave 4.98 dB at 5 GHz at ff_hot (limit 5), I_pair 0.42 mA
+  against 0.305 mA at tt, the switches commutating more softly.
+- Cause: every current was mirrored from a weak-inversion beta multiplier, PTAT / R_S; the locked
+  corners pair cold with high resistors and hot with low, so both terms moved the same way
+  (-22% at ss_cold, +33% at ff_hot).
+- Fix: the bias block's reference is now the sum of the PTAT current and a V_GS / R current
+  whose temperature slope cancels it (41:59 at tt; 0.1% change from -20 to 85 C at tt); the output
+  legs mirror that sum. Whole mixer (startup bench): 3.43 to 4.44 mA over the four corners,
+  4.46 mA at the fast-cold crossing; conv at ff_hot 5.13 dB. What is left is the resistor
+  corner's 1/R (+15% at ff). The 25% window and the limits are unchanged.
+
+### The start-up fault was not caught although the bias stayed dead
+- Seen: `signoff run`, fault startup_leg_cut: "no item went from pass to fail": the faulted
+  startup run ended in an error of measure.py, not in a missing figure.
+- Cause: with the bias dead, the other blocks' leakage currents are still decaying at 2 us, and
+  measure.py ran its settling check (which refuses a current still outside its band at the end)
+  before the 25% check of DR-5.
+- Fix: measure.py takes the final current first and gives no t_start_us, with no error, when it
+  lies outside the 25% window; a test case (a dead bias still decaying) keeps it so.
+
+### The new reference cell latched half on at ss_cold
+- Seen: bias rework, mix bench at ss_cold: an operating point with the core dead and the V_GS / R
+  cell half on, 0.2 mA in all.
+- Cause: the start-up's pull-down XMSN was gated by vbt, which that cell alone could hold up.
+- Fix: XMSN's gate on the core's own NMOS gate line ng.
