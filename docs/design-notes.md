@@ -97,3 +97,11 @@ Each failure met while designing, with its cause and its fix. Figures come from 
   cell half on, 0.2 mA in all.
 - Cause: the start-up's pull-down XMSN was gated by vbt, which that cell alone could hold up.
 - Fix: XMSN's gate on the core's own NMOS gate line ng.
+
+### Gain at 5 GHz under 5 dB at the crossing ff, 1.71 V, 85 C (open)
+- Seen: conv bench, one run outside CI during the bias rework (passives low): 4.81 dB.
+- Cause: I_pair follows the bias current, which the low resistor corner raises about 15% at the
+  fast corners; the switches then commutate more softly with the fixed 600 mVpp LO, and the low
+  supply leaves less of it. At the locked ff_hot corner (1.89 V) the margin is 0.13 dB.
+- Fix: not yet; it stands on signoff/pending. Lowering vref by 10% at ff_hot gave +0.25 dB in a
+  trial; a vref that does not follow the resistor corner is the next thing to try.
