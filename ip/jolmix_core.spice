@@ -10,7 +10,7 @@
 * RF pins -> NMOS pair -> fold nodes fp/fn (fed by the chokes outside the cell)
 xgm rfp rfn fp fn vcm vbt vbc vss jolmix_gm
 * fold nodes -> C_f -> current-fed PMOS pairs, commutated by the LO, into the IF nodes
-xquad fp fn lop lon ifp ifn vcs vlo vdd jolmix_quad
+xquad fp fn lop lon ifp ifn vcs vlo vdd vss jolmix_quad
 * IF loads and the CMFB that trims the pairs' sources through vcs_o
 xload ifp ifn vcs_o vref vbp vdd vss jolmix_load
 .ends jolmix_core

@@ -9,7 +9,7 @@
 * (ad/pd: int((nf+1)/2) stripes), the fewer ones, to keep the fold tank small.
 * cap_mim_m3_1: c0 top plate (capm), c1 bottom plate (met3), whose parasitic is in Cw_*.
 
-.subckt jolmix_quad fp fn lop lon ifp ifn vcs vlo vdd
+.subckt jolmix_quad fp fn lop lon ifp ifn vcs vlo vdd vss
 
 * I_pair sources. L=0.25: at L=0.15 the device's DIBL costs 25% of current from V_SD 0.3 to
 * 0.5 V and its ro (2 kohm) would take about 1 dB of the RF current at sa; at L=0.25 ro is
@@ -46,27 +46,26 @@ XCLB2 gB2 lop sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * Gate bias from vlo: res_high_po W=0.35 L=20, about 20 kohm: 50x the gate node's reactance
 * at 3.1 GHz (no LO loading); with the 2 pF cap a high-pass corner near 4 MHz, far under the
-* LO. No DC current flows, so the narrow width costs no offset. The quad has no vss port: the
-* resistor body (p-substrate) goes to global ground, as the wire loads do.
-XRGA1 vlo gA1 0 sky130_fd_pr__res_high_po W=0.35 L=20
-XRGA2 vlo gA2 0 sky130_fd_pr__res_high_po W=0.35 L=20
-XRGB1 vlo gB1 0 sky130_fd_pr__res_high_po W=0.35 L=20
-XRGB2 vlo gB2 0 sky130_fd_pr__res_high_po W=0.35 L=20
+* LO. No DC current flows, so the narrow width costs no offset.
+XRGA1 vlo gA1 vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRGA2 vlo gA2 vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRGB1 vlo gB1 vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRGB2 vlo gB2 vss sky130_fd_pr__res_high_po W=0.35 L=20
 
-* Estimated wire loads (to ground).
+* Estimated wire loads.
 * sa/sb: C_f bottom plate 33x33 um of met3 at 12.4 aF/um2 + 132 um edge at 41 aF/um (19 fF),
 * plus 40 um of met2 at 0.25 fF/um between C_f, the source and the switches (10 fF).
-Cw_sa sa 0 29f
-Cw_sb sb 0 29f
+Cw_sa sa vss 29f
+Cw_sb sb vss 29f
 * gate nodes: 30 um of met2 at 0.25 fF/um from the cap's top plate to the fingers.
-Cw_gA1 gA1 0 8f
-Cw_gA2 gA2 0 8f
-Cw_gB1 gB1 0 8f
-Cw_gB2 gB2 0 8f
+Cw_gA1 gA1 vss 8f
+Cw_gA2 gA2 vss 8f
+Cw_gB1 gB1 vss 8f
+Cw_gB2 gB2 vss 8f
 * LO pins: two LO cap bottom plates (2 x 19 fF, as for C_f) + 50 um of met2 at 0.25 fF/um.
-Cw_lop lop 0 50f
-Cw_lon lon 0 50f
+Cw_lop lop vss 50f
+Cw_lon lon vss 50f
 * IF nodes: 60 um of met2 at 0.25 fF/um from the two switch drains to the load and buffer.
-Cw_ifp ifp 0 15f
-Cw_ifn ifn 0 15f
+Cw_ifp ifp vss 15f
+Cw_ifn ifn vss 15f
 .ends jolmix_quad
