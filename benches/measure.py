@@ -19,6 +19,11 @@ or garbled input, or a window that is not whole periods of the frequency asked f
   loop    FILE1 FILE2 --cm-err-mv X
           CMFB loop gain by Tian's method from two AC runs (voltage then current injection):
           ugb_mhz and pm_deg; pm_deg only where abs(cm_err_mv) <= 20.
+  twotone LOW HIGH --dbm P P --tones F1 F2 --im3 F3 F4 --window T0 T1
+          per level, the output tones' mean amplitude and the larger IM3 product of v(outp)-v(outn);
+          iip3 at each level as P + (tone dB - IM3 dB) / 2, im3_slope in dB/dB between the levels,
+          and iip3_dbm (their mean) only where the levels are 5 dB apart or more and the slope is
+          3 +- 0.3. P is each tone's available power.
   iso     FILE --f F --window T0 T1 --emf V
           lo_rf_db = 20 log10(differential LO EMF / DFT of v(rfp)-v(rfn) at F), and
           lo_rf_cm_db the same for the common mode (v(rfp)+v(rfn))/2, which a symmetric
@@ -112,6 +117,22 @@ def spread_db(gains):
     return max(gains) - min(gains)
 
 
+def intercept(levels, tones, im3):
+    """Input intercepts and IM3 slope from two levels: levels in dBm, tones and im3 the output
+    amplitudes at each level. Returns (iip3 at each level, slope, iip3 or None)."""
+    if len(levels) != 2 or min(tones + im3) <= 0:
+        raise MeasureError("two levels with a tone and an IM3 product at each are needed")
+    tone_db = [20 * math.log10(a) for a in tones]
+    im3_db = [20 * math.log10(a) for a in im3]
+    each = [p + (t - d) / 2 for p, t, d in zip(levels, tone_db, im3_db)]
+    step = levels[1] - levels[0]
+    if step == 0:
+        raise MeasureError("the two levels are the same")
+    slope = (im3_db[1] - im3_db[0]) / step
+    valid = abs(step) >= 5 and abs(slope - 3) <= 0.3
+    return each, slope, (sum(each) / 2 if valid else None)
+
+
 def final_value(t, i, tail=0.05):
     """The mean of the last tail of the run."""
     return float(np.mean(i[t >= t[-1] - tail * (t[-1] - t[0])]))
@@ -190,6 +211,13 @@ def main(argv=None):
     p.add_argument("file1")
     p.add_argument("file2")
     p.add_argument("--cm-err-mv", type=float, required=True)
+    p = sub.add_parser("twotone")
+    p.add_argument("low")
+    p.add_argument("high")
+    p.add_argument("--dbm", type=float, nargs=2, required=True)
+    p.add_argument("--tones", type=float, nargs=2, required=True)
+    p.add_argument("--im3", type=float, nargs=2, required=True)
+    p.add_argument("--window", type=float, nargs=2, required=True)
     p = sub.add_parser("iso")
     p.add_argument("file")
     p.add_argument("--f", type=float, required=True)
@@ -232,6 +260,20 @@ def main(argv=None):
             emit("ugb_mhz", ugb / 1e6 if ugb else None)
             if abs(args.cm_err_mv) <= 20:
                 emit("pm_deg", pm)
+        elif args.what == "twotone":
+            tones, im3 = [], []
+            for path in (args.low, args.high):
+                data = load(path)
+                t = data[next(iter(data))]
+                out = column(data, "v(outp)", path) - column(data, "v(outn)", path)
+                tones.append(sum(abs(dft(t, out, f, *args.window)) for f in args.tones) / 2)
+                im3.append(max(abs(dft(t, out, f, *args.window)) for f in args.im3))
+            each, slope, iip3 = intercept(args.dbm, tones, im3)
+            emit("iip3_low_dbm", each[0])
+            emit("iip3_high_dbm", each[1])
+            emit("im3_slope", slope)
+            emit("tone_slope", 20 * math.log10(tones[1] / tones[0]) / (args.dbm[1] - args.dbm[0]))
+            emit("iip3_dbm", iip3)
         elif args.what == "iso":
             data = load(args.file)
             t = data[next(iter(data))]

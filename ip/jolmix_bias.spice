@@ -12,14 +12,14 @@
 * -13% low at one temperature), partly offset by the lvt V_GS (higher at ss, lower at ff):
 * I_REF is -10% at ss_cold and ss_hot, +16% at ff_hot, +15% at ff -20 C 1.89 V and +13% at
 * ff 85 C 1.71 V (passives low). Every output mirrors I_REF, and every I*R below is a ratio of
-* res_high_po, so vref, the vlo drop and the vbc step hold at every corner.
+* res_high_po, so the vlo drop and the vbc step hold at every corner.
 * Output legs, mirrored from pcc (pfet_01v8_lvt L=1 at 2 uA/um, as the diode XPCC, and the same
 * 5 um finger, so that the copies keep their ratio within about 2% over the corners):
 *   vbp  own PMOS diode XPP, pfet_01v8 L=0.5 at 2 uA/um (contract), sunk by XNP from vbt
 *   vbt  NMOS diode XNT, nfet_01v8 L=0.5 at 10 uA/um (contract)
 *   vbc  10 uA/um NMOS diode XNC under 10 uA * R_C (0.29 V): cascode gate, sink VDS >= 0.2 V
-*   vref 10.5 uA * R_REF = 0.40 V (0.39-0.42 V at the four corners); I_pair = vref / R_L then
-*        follows I_REF (both res_high_po)
+*   vref the CTAT cell's V_GS itself (node vref below): 0.49 V at tt, higher at slow and cold,
+*        lower at fast and hot, so I_pair = vref / R_L moves less than 1/R_L over the corners
 *   vlo  replica: vdd, 20 uA * R_LO (0.29-0.34 V), a diode-connected switch replica
 *        (pfet_01v8 L=0.15 at 1.875 uA/um), NMOS sink from vbt
 *   vcm  a res_high_po divider from (nearly) vdd to a transconductor replica diode, plus a
@@ -73,18 +73,18 @@ XMSN sx ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 p
 XPA a pc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XMC1: nfet_01v8_lvt L=0.5 W=10 at 0.4 uA/um: weak inversion, V_GS 0.49 V at tt (0.53 V at
 * ss_cold), 0.1 V under the standard nfet, so a (= V_GS + VGS(XMC2), 1.34 V at ss_cold) leaves
-* XPA a V_SD of 0.37 V: headroom is why it is lvt. Small gate (5 um2): b stays a fast node.
-XMC1 a b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* XMC2: follower, nfet_01v8 L=0.5 W=5 at 1.2 uA/um: its source b copies V_GS(XMC1) onto R2;
-* XMC1 senses b and drives a (one high-impedance node, a stable loop). It carries the CTAT
-* part, 5.8 uA, into pcc; V_DS 0.33 V at ss_cold (pcc 0.86 V, b 0.53 V).
-XMC2 pcc a b vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* XPA a V_SD of 0.37 V: headroom is why it is lvt. Small gate (5 um2): vref stays a fast node.
+XMC1 a vref vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* XMC2: follower, nfet_01v8 L=0.5 W=5 at 1.2 uA/um: its source vref copies V_GS(XMC1) onto R2;
+* XMC1 senses vref and drives a (one high-impedance node, a stable loop). It carries the CTAT
+* part, 5.8 uA, into pcc; V_DS 0.33 V at ss_cold (pcc 0.86 V, vref 0.53 V). vref is also the CMFB's reference: the DDA's gates draw no DC.
+XMC2 pcc a vref vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * R2: res_high_po W=0.69 L=178.7, about 85 kohm: 0.49 V / 85 k = 5.8 uA, the CTAT share.
-XRC2 b vss vss sky130_fd_pr__res_high_po W=0.69 L=178.7
+XRC2 vref vss vss sky130_fd_pr__res_high_po W=0.69 L=178.7
 * XMN3: nfet_01v8 L=1 W=7.65 from ng (as XMN1, 0.5 uA/um, same bin): 4.0 uA PTAT into pcc.
-* Its drain on pcc (not on b) lets the PTAT part reach the legs as soon as the core runs.
+* Its drain on pcc (not on vref) lets the PTAT part reach the legs as soon as the core runs.
 XMN3 pcc ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.65 nf=1 ad=2.2185 as=2.2185 pd=15.88 ps=15.88
-* XCA: MIM 4 x 4 um (32 fF) on a: puts a's pole under the loop's second pole at b; the step
+* XCA: MIM 4 x 4 um (32 fF) on a: puts a's pole under the loop's second pole at vref; the step
 * response overshoots 4-9% over the corners (20% without it).
 XCA a vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * XPCC: diode, pfet_01v8_lvt L=1 W=5 at 2 uA/um (9.7 uA): V_SG 0.85 V at ss_cold, where a
@@ -111,13 +111,6 @@ XPC vbc pcc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=
 XRC vbc nc vss sky130_fd_pr__res_high_po W=0.69 L=62
 * XNC: nfet_01v8 L=0.5 W=1 at 10 uA/um, the contract's density (VGS as XNT's).
 XNC nc nc vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---- vref: I_REF into R_REF ----
-* XPR: pfet_01v8_lvt L=1 W=5 from pcc (as XPCC): 10.5 uA (its V_SD is 1.4 V against the
-* diode's 0.72 V).
-XPR vref pcc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* R_REF: res_high_po W=0.69 L=80.08, about 38.3 kohm: 0.40 V at 10.5 uA (tt).
-XRREF vref vss vss sky130_fd_pr__res_high_po W=0.69 L=80.08
 
 * ---- vlo: switch replica ----
 * R_LO: res_high_po W=0.69 L=32.7, about 15.9 kohm: 0.31 V at tt, 0.29 V at ss_cold, 0.34 V at

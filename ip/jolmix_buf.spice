@@ -1,5 +1,5 @@
 * jolmix_buf: IF output buffer, 1.0 mA (0.5 mA a side). Two PMOS source followers: gate on
-* the IF node (ifp/ifn, 0.4 V DC), source on the output (outp/outn, vref + V_SG, about 1.27 V
+* the IF node (ifp/ifn, vref DC), source on the output (outp/outn, vref + V_SG, about 1.1 V
 * at tt), drain on vss. Each follower sits in its own n-well tied to its source (body =
 * source: no body effect, so the gain is gm / (gm + gds's) and V_SG stays low). Each is fed
 * from vdd by a PMOS current source mirrored from vbp (bias contract: pfet_01v8 L=0.5 at
@@ -16,15 +16,10 @@
 XSP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08
 XSN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08
 
-* Followers: pfet_01v8 L=0.18 W=225, 25 fingers of 9 um; d = vss, g = IF node, s = b = output
-* (own n-well). L=0.18 rather than 0.15: |Vth| about 0.83 V against 0.73 V, but gm/gds about 20
-* against 8, so the gain is about 0.95 (0.88 at L=0.15) and more of Cgs is bootstrapped (input
-* capacitance 34 fF against 46 fF at 10 MHz); L >= 0.25 (|Vth| 0.91-1.0 V) would leave the
-* source under 0.25 V of V_SD at ss_cold. W*L = 40.5 um2 for the offset budget:
-* 5.86 mV um / sqrt(40.5) = 0.92 mV a device, 1.30 mV for the pair. At 1.85 uA/um (moderate
-* inversion, gm/ID about 13) gm is about 6.1 mS: -3 dB about 0.74 GHz into 1 pF and the wells.
-XFP vss ifp outp outp sky130_fd_pr__pfet_01v8 L=0.18 W=225 nf=25 ad=33.93 as=33.93 pd=241.54 ps=241.54
-XFN vss ifn outn outn sky130_fd_pr__pfet_01v8 L=0.18 W=225 nf=25 ad=33.93 as=33.93 pd=241.54 ps=241.54
+* followers, lvt so that the output (vref + V_SG) leaves the sources 0.3 V at ss_cold with
+* vref at 0.53 V; 79 um2 each for offset (1.2 mV a device); own well on the output
+XFP vss ifp outp outp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=225 nf=25 ad=33.93 as=33.93 pd=241.54 ps=241.54
+XFN vss ifn outn outn sky130_fd_pr__pfet_01v8_lvt L=0.35 W=225 nf=25 ad=33.93 as=33.93 pd=241.54 ps=241.54
 
 * Estimated loads (schematic only, this block is not drawn):
 * each follower's n-well (about 20 x 20 um around 25 fingers of 9 um) to p-substrate:
