@@ -1,12 +1,14 @@
 # jolmix: make        runs the mixer's benches at the typical corner and prints their results tables
 #         make test   what CI runs: the measurement tests, the whole sign-off, the pending list
 #         make gmid   gm/ID tables of the kit's devices (generated into build/gmid, not committed)
+#         make twotone CORNER=...   transistor two-tone IIP3 at one corner (recorded, outside CI)
+#         make crossings            each block's shortest bench at the crossings (recorded, outside CI)
 CONFIG  := signoff/jolmix.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: all sim test unit signoff gmid clean
+.PHONY: all sim test unit signoff gmid twotone crossings clean
 
 all: sim
 
@@ -33,6 +35,14 @@ test:
 	echo "== signoff/pending: what is not met yet, each with its reason"; cat signoff/pending; \
 	echo "== wall time of make test: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+CROSSINGS := ss_cold,ff_lv_hot,ss_lv_hot_plow,ff_lv_hot_phigh,ff_hot_phigh,ss_cold_plow,ff_cold
+
+twotone:
+	$(SIGNOFF) sim $(CONFIG) twotone --corner $(CORNER) --out build/records/twotone-$(CORNER)
+
+crossings:
+	$(SIGNOFF) sim signoff/records/crossings.toml mix conv cmfb startup --corner $(CROSSINGS) --out build/records/crossings
 
 gmid:
 	$(PYTHON) tools/gmid.py --corner $(CORNER)

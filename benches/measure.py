@@ -14,8 +14,9 @@ or garbled input, or a window that is not whole periods of the frequency asked f
           gain_db (IF 10 MHz), gain_if264_db and if_dev_db = abs(G264 - G10).
   startup FILE --i-design A
           t_start_us: time from t=0 after which the supply current stays within 5% of its
-          final value (mean of the last 5% of the run); printed only if that final value lies
-          within 25% of the design current. i_final_ma always.
+          final value (mean of the last 5% of the run) and the IF common mode stays within
+          20 mV of vref; printed only if the final current lies within 25% of the design
+          current. i_final_ma always, and t_cm_us, the common mode's own time.
   loop    FILE1 FILE2 --cm-err-mv X
           CMFB loop gain by Tian's method from two AC runs (voltage then current injection):
           ugb_mhz and pm_deg; pm_deg only where abs(cm_err_mv) <= 20.
@@ -138,6 +139,16 @@ def final_value(t, i, tail=0.05):
     return float(np.mean(i[t >= t[-1] - tail * (t[-1] - t[0])]))
 
 
+def within_time(t, error, band):
+    """Time after which abs(error) stays within band."""
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    if outside[-1] + 1 >= len(t):
+        raise MeasureError("the value is still outside its band at the end of the run")
+    return float(t[outside[-1] + 1])
+
+
 def settle_time(t, i, share=0.05, tail=0.05):
     """Time after which i stays within share of its final value (mean of the last tail of the run)."""
     final = final_value(t, i, tail)
@@ -244,11 +255,15 @@ def main(argv=None):
             data = load(args.file)
             t = data[next(iter(data))]
             isup = -column(data, "i(vsup)", args.file)
+            common = (column(data, "ifp", args.file) + column(data, "ifn", args.file)) / 2
+            vref = column(data, "vref", args.file)
             final = final_value(t, isup)
             emit("i_final_ma", final * 1e3)
             # DR-5: a bias that is not running gives no start-up time, whatever its current does.
             if abs(final - args.i_design) <= 0.25 * args.i_design:
-                emit("t_start_us", settle_time(t, isup)[0] * 1e6)
+                t_cm = within_time(t, common - vref, 20e-3)
+                emit("t_cm_us", t_cm * 1e6)
+                emit("t_start_us", max(settle_time(t, isup)[0], t_cm) * 1e6)
         elif args.what == "loop":
             one, two = load(args.file1), load(args.file2)
             f = one[next(iter(one))]

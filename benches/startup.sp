@@ -1,13 +1,14 @@
 * jolmix startup: bias start-up after a 10 ns supply step, every node from 0 V (uic), LO and RF at 0
 * post (measure.py startup): t_start_us, the time after which the supply current stays within 5% of
-* its final value (mean of the last 100 ns), printed only if that final value is within 25% of the
-* design's 3.9 mA (DR-5); i_final_ma. i_leg_ua: the start-up leg's current at the end of the run.
+* its final value (mean of the last 100 ns) and the IF common mode within 20 mV of vref, printed only
+* if that final current is within 25% of the design's 3.9 mA (DR-5); i_final_ma. i_leg_ua: the
+* start-up leg's current at the end of the run.
 .include ../ip/jolmix.spice
 .param flo=4e9 frf=4e9 arf=0 alo=0
 .include drive.spice
 Vsup vdd 0 pwl(0 0 10n {vdd})
 .tran 1n 2u 0 2n uic
-.save i(vsup) @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
+.save i(vsup) v(xdut.ifp) v(xdut.ifn) v(xdut.vref) @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 .meas tran i_leg avg @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] from=1.9u to=2u
 .meas tran i_leg_ua param='abs(i_leg)*1e6'
 .control
@@ -15,5 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat i(vsup)
+let ifp = v(xdut.ifp)
+let ifn = v(xdut.ifn)
+let vref = v(xdut.vref)
+wrdata startup.dat i(vsup) ifp ifn vref
 .endc

@@ -92,7 +92,7 @@ def test_settle_time_sees_an_overshoot_from_above():
 
 def test_startup_prints_nothing_for_a_dead_bias(tmp_path, capsys):
     t = np.linspace(0, 2e-6, 2001)
-    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -1e-6 * np.ones_like(t)})
+    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -1e-6 * np.ones_like(t), **settled_common_mode(t)})
     assert measure.main(["startup", str(tmp_path / "s.dat"), "--i-design", "3.9e-3"]) == 0
     out = capsys.readouterr().out
     assert "t_start_us" not in out and "i_final_ma = 0.001" in out
@@ -100,17 +100,43 @@ def test_startup_prints_nothing_for_a_dead_bias(tmp_path, capsys):
 
 def test_startup_prints_nothing_for_a_dead_bias_still_decaying(tmp_path, capsys):
     t = np.linspace(0, 2e-6, 2001)
-    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -1e-6 * (1 + 5 * np.exp(-t / 3e-6))})
+    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -1e-6 * (1 + 5 * np.exp(-t / 3e-6)), **settled_common_mode(t)})
     assert measure.main(["startup", str(tmp_path / "s.dat"), "--i-design", "3.9e-3"]) == 0
     assert "t_start_us" not in capsys.readouterr().out
 
 
+def settled_common_mode(t, tau=10e-9, error=0.2):
+    """IF nodes and vref where the common mode starts 0.2 V under vref and closes with tau."""
+    vref = 0.49 * np.ones_like(t)
+    common = vref - error * np.exp(-t / tau)
+    return {"ifp": common + 1e-3, "ifn": common - 1e-3, "vref": vref}
+
+
 def test_startup_prints_a_live_bias(tmp_path, capsys):
     t = np.linspace(0, 2e-6, 20001)
-    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -3.8e-3 * (1 - np.exp(-t / 100e-9))})
+    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -3.8e-3 * (1 - np.exp(-t / 100e-9)), **settled_common_mode(t)})
     assert measure.main(["startup", str(tmp_path / "s.dat"), "--i-design", "3.9e-3"]) == 0
     out = capsys.readouterr().out
     assert "t_start_us = 0.299" in out
+
+
+def test_startup_waits_for_the_common_mode(tmp_path, capsys):
+    # the supply current settles at 0.299 us, the common mode (0.2 V off, tau 200 ns) only at
+    # 200 ns * ln(0.2 / 0.02) = 0.4605 us: the later one is the start-up time
+    t = np.linspace(0, 2e-6, 20001)
+    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -3.8e-3 * (1 - np.exp(-t / 100e-9)), **settled_common_mode(t, tau=200e-9)})
+    assert measure.main(["startup", str(tmp_path / "s.dat"), "--i-design", "3.9e-3"]) == 0
+    out = capsys.readouterr().out
+    assert "t_start_us = 0.4606" in out and "t_cm_us = 0.4606" in out
+
+
+def test_startup_refuses_a_common_mode_that_never_settles(tmp_path):
+    t = np.linspace(0, 2e-6, 2001)
+    waves = settled_common_mode(t)
+    waves["ifp"] = waves["ifp"] - 0.05
+    waves["ifn"] = waves["ifn"] - 0.05
+    write_wave(tmp_path / "s.dat", t, **{"i(vsup)": -3.8e-3 * np.ones_like(t), **waves})
+    assert measure.main(["startup", str(tmp_path / "s.dat"), "--i-design", "3.9e-3"]) == 2
 
 
 def test_missing_and_garbled_input_fail(tmp_path):
@@ -182,3 +208,50 @@ def test_iso_of_a_known_leak(tmp_path, capsys):
     assert measure.main(["iso", str(tmp_path / "i.dat"), "--f", "5e9", "--window", "20e-9", "40e-9", "--emf", "0.3"]) == 0
     out = capsys.readouterr().out
     assert "lo_rf_db = 100" in out and "lo_rf_cm_db = 80" in out
+
+
+def two_tone_wave(t, level_dbm, gain=2.0, cubic=6.324555, im3_power=3):
+    """Output of a stage with tones of amplitude 10^(P/20) in, gain on each tone and cubic *
+    amplitude^im3_power on each IM3 product; its intercept is 10 log10(gain / cubic) = -5 dBm."""
+    a = 10 ** (level_dbm / 20)
+    out = sum(gain * a * np.sin(2 * math.pi * f * t) for f in (50e6, 60e6))
+    out = out + sum(cubic * a ** im3_power * np.sin(2 * math.pi * f * t + 0.4) for f in (40e6, 70e6))
+    return {"v(outp)": 1.1 + out / 2, "v(outn)": 1.1 - out / 2}
+
+
+def run_two_tone(tmp_path, levels, **shape):
+    t = np.linspace(0, 300e-9, 30001)
+    paths = []
+    for k, level in enumerate(levels):
+        paths.append(str(tmp_path / f"t{k}.dat"))
+        write_wave(paths[-1], t, **two_tone_wave(t, level, **shape))
+    return measure.main(["twotone", *paths, "--dbm", *map(str, levels), "--tones", "50e6", "60e6",
+                         "--im3", "40e6", "70e6", "--window", "200e-9", "300e-9"])
+
+
+def test_two_tone_intercept_of_a_known_cubic(tmp_path, capsys):
+    assert run_two_tone(tmp_path, [-35, -30]) == 0
+    out = capsys.readouterr().out
+    assert "iip3_dbm = -5" in out and "im3_slope = 3" in out
+
+
+def test_two_tone_in_both_orders(tmp_path, capsys):
+    assert run_two_tone(tmp_path, [-30, -35]) == 0
+    out = capsys.readouterr().out
+    assert "iip3_dbm = -5" in out and "im3_slope = 3" in out
+
+
+def test_two_tone_gives_no_intercept_off_the_cubic_slope(tmp_path, capsys):
+    assert run_two_tone(tmp_path, [-35, -30], im3_power=2) == 0
+    out = capsys.readouterr().out
+    assert "iip3_dbm" not in out and "im3_slope = 2" in out
+
+
+def test_two_tone_refuses_levels_too_close(tmp_path, capsys):
+    assert run_two_tone(tmp_path, [-35, -32]) == 0
+    assert "iip3_dbm" not in capsys.readouterr().out
+
+
+def test_two_tone_fails_on_a_missing_file(tmp_path):
+    assert measure.main(["twotone", str(tmp_path / "none.dat"), str(CASES / "garbled.dat"), "--dbm", "-35", "-30",
+                         "--tones", "50e6", "60e6", "--im3", "40e6", "70e6", "--window", "200e-9", "300e-9"]) == 2
