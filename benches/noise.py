@@ -29,20 +29,33 @@ import measure  # noqa: E402
 K = 1.380649e-23
 T0 = 290.0
 R_S = 100.0
-SA, SB = "xdut.xcore.xquad.sa", "xdut.xcore.xquad.sb"
 
 
-def top_text():
-    """The top and the core, without their .include lines (the leaf blocks come from the netlist)."""
-    return "\n".join(line for name in ("jolmix_core.spice", "jolmix.spice")
+def defined(netlist):
+    """Names of the subcircuits that the netlist defines, in lower case."""
+    return set(re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", pathlib.Path(netlist).read_text()))
+
+
+def top_text(netlist):
+    """The top, and the core unless the netlist holds it (drawn and extracted), without their
+    .include lines: the leaf blocks come from the netlist."""
+    names = ["jolmix.spice"] if "jolmix_core" in {name.lower() for name in defined(netlist)} else ["jolmix_core.spice", "jolmix.spice"]
+    return "\n".join(line for name in names
                      for line in (ROOT / "ip" / name).read_text().split("\n") if not line.lower().startswith(".include"))
 
 
+def pair_nodes(netlist):
+    """The pairs' common sources: xquad.sa in the schematic, xquad_sa in an extracted core."""
+    flat = re.search(r"(?m)\bxquad_sa\b", pathlib.Path(netlist).read_text())
+    return ("xdut.xcore.xquad_sa", "xdut.xcore.xquad_sb") if flat else ("xdut.xcore.xquad.sa", "xdut.xcore.xquad.sb")
+
+
 def deck(header, netlist):
+    SA, SB = pair_nodes(netlist)
     return f"""* jolmix noise estimate
 .include {header}
 .include {netlist}
-{top_text()}
+{top_text(netlist)}
 .param frf=4e9 flo=3.99e9 arf=2.5m alo=0.15
 .include {ROOT / "benches" / "drive.spice"}
 Vsup vdd 0 {{vdd}}

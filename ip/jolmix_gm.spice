@@ -19,11 +19,4 @@ XMN fp gn vt vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.
 * tail at the bias reference's 10 uA/um, 100 times the vbt diode
 XMC vt vbc vs vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 XMT vs vbt vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-
-* estimated wire loads, met2 at about 0.2 fF/um
-Cw_fp fp vss 4f
-Cw_fn fn vss 4f
-Cw_gp gp vss 6f
-Cw_gn gn vss 6f
-Cw_vt vt vss 8f
 .ends jolmix_gm

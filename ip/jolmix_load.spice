@@ -44,9 +44,4 @@ XCC1 vcs_o vdd sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCC2 vcs_o vdd sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCC3 vcs_o vdd sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCC4 vcs_o vdd sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-
-* estimated wire loads
-Cw_ifp ifp vss 20f
-Cw_ifn ifn vss 20f
-Cw_vcs_o vcs_o vss 25f
 .ends jolmix_load

@@ -34,16 +34,4 @@ XRGA1 vlo gA1 vss sky130_fd_pr__res_high_po W=0.35 L=20
 XRGA2 vlo gA2 vss sky130_fd_pr__res_high_po W=0.35 L=20
 XRGB1 vlo gB1 vss sky130_fd_pr__res_high_po W=0.35 L=20
 XRGB2 vlo gB2 vss sky130_fd_pr__res_high_po W=0.35 L=20
-
-* estimated wire loads
-Cw_sa sa vss 29f
-Cw_sb sb vss 29f
-Cw_gA1 gA1 vss 8f
-Cw_gA2 gA2 vss 8f
-Cw_gB1 gB1 vss 8f
-Cw_gB2 gB2 vss 8f
-Cw_lop lop vss 50f
-Cw_lon lon vss 50f
-Cw_ifp ifp vss 15f
-Cw_ifn ifn vss 15f
 .ends jolmix_quad

@@ -1,0 +1,208 @@
+# core floorplan: gm at the bottom, quad in the middle, load on top, on one vertical axis
+
+namespace eval ::core {
+    variable dir [file dirname [info script]]
+}
+source [file join $::core::dir jolmix_gm.tcl]
+source [file join $::core::dir jolmix_quad.tcl]
+source [file join $::core::dir jolmix_load.tcl]
+
+namespace eval ::core {
+    # axis of the core; the core spans 0 .. 2*x0
+    variable x0 70.0
+    # bottom vss bus and the block gaps
+    variable bus 2.0
+    variable gap_gm 3.0
+    variable gap_quad 2.0
+    variable gap_load 2.0
+    # fold nodes out to the side edges (1), or pins left on the tank straps (0)
+    variable fp_edge 0
+    # tank straps: metal3, wide enough for the 1 mA of each fold node
+    variable wt 0.6
+}
+
+proc ::core::q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc ::core::rect {layer xa ya xb yb} {
+    box [q [expr {min($xa, $xb)}]]um [q [expr {min($ya, $yb)}]]um \
+        [q [expr {max($xa, $xb)}]]um [q [expr {max($ya, $yb)}]]um
+    paint $layer
+}
+
+# wires centred on a line, and vias with their pads
+proc ::core::hw {layer y xa xb w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($xa, $xb) - $h}] [expr {$y - $h}] [expr {max($xa, $xb) + $h}] [expr {$y + $h}]
+}
+proc ::core::vw {layer x ya yb w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($ya, $yb) - $h}] [expr {$x + $h}] [expr {max($ya, $yb) + $h}]
+}
+proc ::core::via {n x y} {
+    set lo [lindex {metal1 metal2 metal3} [expr {$n - 1}]]
+    set hi [lindex {metal2 metal3 metal4} [expr {$n - 1}]]
+    set c [lindex {via1 via2 via3} [expr {$n - 1}]]
+    set p [lindex {0.2 0.2 0.26} [expr {$n - 1}]]
+    set v [lindex {0.13 0.14 0.16} [expr {$n - 1}]]
+    rect $lo [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $hi [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $c [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+}
+
+# a block instance with its own origin at (dx, dy)
+proc ::core::put {cell inst dx dy} {
+    load $cell
+    select top cell
+    units microns
+    set cb [box values]
+    load jolmix_core
+    box 0um 0um 0um 0um
+    getcell $cell
+    identify $inst
+    select cell $inst
+    move to [q [expr {$dx + [lindex $cb 0]}]]um [q [expr {$dy + [lindex $cb 1]}]]um
+    select clear
+    set ::core::org($cell) [list $dx $dy]
+    return [list [expr {$dx + [lindex $cb 0]}] [expr {$dy + [lindex $cb 1]}] \
+        [expr {$dx + [lindex $cb 2]}] [expr {$dy + [lindex $cb 3]}]]
+}
+
+# a block's pin in core coordinates: x y layer
+proc ::core::at {cell port} {
+    lassign $::pin($cell,$port) x y layer
+    lassign $::core::org($cell) dx dy
+    set layer [string map {m1 metal1 m2 metal2 m3 metal3 m4 metal4} $layer]
+    return [list [expr {$x + $dx}] [expr {$y + $dy}] $layer]
+}
+
+proc ::core::pin {name layer x y} {
+    rect $layer [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    box [q [expr {$x - 0.5}]]um [q [expr {$y - 0.5}]]um [q [expr {$x + 0.5}]]um [q [expr {$y + 0.5}]]um
+    label $name c $layer
+    port make
+    set ::pin(jolmix_core,$name) [list [q $x] [q $y] [string map {metal m} $layer]]
+}
+
+proc ::core::draw {} {
+    variable x0; variable bus; variable gap_gm; variable gap_quad; variable gap_load
+    variable fp_edge; variable wt
+    units microns
+    snap internal
+    drc off
+    load jolmix_core
+    select top cell
+    delete
+
+    # block axes from their mirrored pins
+    lassign $::pin(jolmix_gm,rfp) a; lassign $::pin(jolmix_gm,rfn) b
+    set axg [expr {($a + $b) / 2.0}]
+    lassign $::pin(jolmix_quad,fp) a; lassign $::pin(jolmix_quad,fn) b
+    set axq [expr {($a + $b) / 2.0}]
+    lassign $::pin(jolmix_load,ifp) a; lassign $::pin(jolmix_load,ifn) b
+    set axl [expr {($a + $b) / 2.0}]
+
+    # blocks, bottom to top
+    set yg [expr {$bus + $gap_gm - 2.0}]
+    set bg [put jolmix_gm xgm [expr {$x0 - $axg}] $yg]
+    set yq [expr {[lindex $bg 3] + $gap_quad}]
+    set bq [put jolmix_quad xquad [expr {$x0 - $axq}] $yq]
+    set yl [expr {[lindex $bq 3] + $gap_load}]
+    set bl [put jolmix_load xload [expr {$x0 - $axl}] $yl]
+    set xl 0.0
+    set xr [expr {2.0 * $x0}]
+    set ytop [lindex $bl 3]
+
+    # fold nodes: gm drains up, across, into the C_f top-plate tabs, the same both sides
+    set yj [expr {[lindex $bg 3] + $gap_quad / 2.0}]
+    lassign [at jolmix_gm fp] gx gy
+    lassign [at jolmix_quad fp] qx qy
+    vw metal2 $gx $gy $yj $wt
+    via 2 $gx $yj
+    hw metal3 $yj $gx $qx $wt
+    vw metal3 $qx $yj $qy $wt
+    lassign [at jolmix_gm fn] gx gy
+    lassign [at jolmix_quad fn] qx qy
+    vw metal3 $gx $gy $yj $wt
+    hw metal3 $yj $gx $qx $wt
+    vw metal3 $qx $yj $qy $wt
+
+    # IF nodes: quad to load, then out to the side edges for the buffer
+    set yi [expr {[lindex $bq 3] + $gap_load / 2.0}]
+    foreach port {ifp ifn} edge [list $xl $xr] {
+        lassign [at jolmix_quad $port] qx qy
+        lassign [at jolmix_load $port] lx ly
+        vw metal2 $qx $qy $yi 0.4
+        via 2 $qx $yi
+        hw metal3 $yi $qx $lx 0.4
+        via 2 $lx $yi
+        vw metal2 $lx $yi $ly 0.4
+        set ifend($port) $edge
+    }
+
+    # supplies: vss bus along the bottom, vss and vdd rails up the right side
+    set xvss [expr {$xr - 4.5}]
+    set xvdd [expr {$xr - 1.0}]
+    rect metal1 [expr {$xl + 5.0}] 0 [expr {$xvss + 1.0}] $bus
+    foreach port {vss} {
+        lassign [at jolmix_gm vss] x y
+        foreach xs [list $x [expr {2.0 * $x0 - $x}]] {
+            vw metal2 $xs [expr {$bus / 2.0}] $y 0.8
+            via 1 $xs [expr {$bus / 2.0}]
+        }
+    }
+    lassign [at jolmix_load vss] lx ly
+    vw metal1 $xvss 0 [expr {$ly + 0.5}] 2.0
+    hw metal2 $ly $lx $xvss 1.0
+    via 1 $xvss $ly
+    lassign [at jolmix_quad vss] qx qy
+    hw metal2 $qy $qx $xvss 1.0
+    via 1 $xvss $qy
+    lassign [at jolmix_quad vdd] qx qyd
+    lassign [at jolmix_load vdd] lx lyd
+    vw metal1 $xvdd [expr {$qyd - 0.5}] [expr {$lyd + 0.5}] 2.0
+    hw metal2 $qyd $qx $xvdd 1.0
+    via 1 $xvdd $qyd
+    hw metal2 $lyd $lx $xvdd 1.0
+    via 1 $xvdd $lyd
+
+    # ports on the bottom edge: the gm's pins straight down
+    foreach port {rfp rfn vcm vbt vbc} {
+        lassign [at jolmix_gm $port] x y layer
+        vw $layer $x 0.5 $y 1.0
+        pin $port $layer $x 0.5
+    }
+    pin vss metal1 [expr {$x0 + 30.0}] 0.5
+
+    # ports on the side edges
+    foreach {port cell edge} [list lop jolmix_quad $xl vlo jolmix_quad $xl lon jolmix_quad $xr vcs jolmix_quad $xr] {
+        lassign [at $cell $port] x y layer
+        hw $layer $y $x $edge 1.0
+        pin $port $layer [expr {$edge < $x0 ? $edge + 0.5 : $edge - 0.5}] $y
+    }
+    foreach port {ifp ifn} {
+        lassign [at jolmix_quad $port] qx
+        set e $ifend($port)
+        hw metal3 $yi $qx $e 0.4
+        pin $port metal3 [expr {$e < $x0 ? $e + 0.5 : $e - 0.5}] $yi
+    }
+    foreach port {fp fn} edge [list $xl $xr] {
+        lassign [at jolmix_quad $port] qx
+        if {$fp_edge} {
+            hw metal3 $yj $qx $edge $wt
+            pin $port metal3 [expr {$edge < $x0 ? $edge + 0.5 : $edge - 0.5}] $yj
+        } else {
+            pin $port metal3 $qx $yj
+        }
+    }
+    pin vdd metal1 [expr {$xr - 0.5}] [expr {$lyd - 3.0}]
+
+    # ports on the top edge: the load's pins
+    foreach port {vcs_o vref vbp} {
+        lassign [at jolmix_load $port] x y layer
+        pin $port $layer $x $y
+    }
+    set ::core::size [list [q $xr] [q $ytop]]
+    select top cell
+}
+
+::core::draw

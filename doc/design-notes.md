@@ -105,3 +105,60 @@ Each failure met while designing, with its cause and its fix. Figures come from 
   supply leaves less of it. At the locked ff_hot corner (1.89 V) the margin is 0.13 dB.
 - Fix: not yet; it stands on signoff/pending. Lowering vref by 10% at ff_hot gave +0.25 dB in a
   trial; a vref that does not follow the resistor corner is the next thing to try.
+
+## Gain floor (second step, schematic)
+
+Each attempt below was run with `signoff sim` on the schematic (estimated wire loads), one bench
+at one corner, in a copy of the tree; "ff_lv" is ff_hot at 1.71 V. The trade that matters is the
+gain at 5 GHz at ff_lv against the two-tone IIP3 at ss_cold (benches/twotone.sp, -35 and -30 dBm
+a tone): the gain floor sits at the fast, hot, low-resistance corner and the IIP3 floor at the
+slow, cold, high-resistance one, where the gain is highest.
+
+### Gain at 5 GHz under 5 dB at ff, 1.71 V, 85 C, and no margin for layout
+- Seen: conv 5.13 dB at ff_hot and 4.81 dB at ff_lv (schematic); 7.05 and 4.05 dB at tt and
+  ff_hot with plausible layout capacitance added (RV-1).
+- Cause, from a stage-by-stage probe at 4 GHz (transistor drain currents, DFTs over 200-300 ns):
+  transconductance 5.83 mS at tt and 6.01 mS at ff_hot; share of the RF current that reaches the
+  switch channels -0.90 and -0.80 dB; commutation (IF current over the channels' RF current)
+  0.432 and 0.340 against the ideal 0.637; R_L 1335 and 1178 ohm; buffer -0.49 and -0.71 dB.
+  The commutation is the largest loss and the largest spread. It is static: 0.442 with RF at
+  1 GHz, and 0.451 with I_pair cut to 0.2 mA. The switches sit in moderate inversion (about
+  1.9 uA/um), where the RF current divides between the two switches by their gm, which follows
+  the DC division more softly than in weak inversion: the DC division itself would give 0.56.
+- Attempts:
+  1. Switch width: W=40 gave 8.07 / 4.44 dB (tt / ff_hot, 5 GHz), W=160 gave 5.96 / 3.21 dB,
+     against 8.14 / 5.13 at W=80. Sharper switching does not pay for the tank capacitance.
+  2. C_f: 1.0, 0.5, 0.3 and 0.2 pF gave 5.70, 6.53, 7.48 and 8.16 dB at ff_hot, but the tank's
+     peak moves up and 3.1 GHz falls: flatness 1.26, 2.03 and 3.72 dB for 1.0, 0.5 and 0.3 pF,
+     and 1 pF costs 0.7 to 0.8 dB of IIP3 at 4 GHz for 0.4 dB of gain there. Kept at 2 pF.
+  3. Transconductor tail 2.3 mA: +0.23 dB only; the L=0.15 pair is velocity-saturated.
+  4. vref 0.5 V (a longer R_REF) with R_L 25% longer: ff_hot 6.91 dB with C_f at 1 pF, but
+     IIP3 at ss_cold fell to -9.0 dBm (-8.35 dBm with C_f at 2 pF). At 1.89 V the same case
+     gave -6.45 dBm: the followers' sources had only 0.24 V of V_SD at ss_cold with the output
+     at vref + V_SG. With lvt followers (pfet_01v8_lvt L=0.35) it gave -6.47 dBm at 1.71 V.
+  5. Bigger switches with a smaller C_f (W=120 and 160 with 0.5 to 1 pF): more gain at 3.1 to
+     4 GHz, none at 5 GHz for the IIP3 spent.
+  6. Per-stage IM3 at tt and -30 dBm a tone: the transconductor's drain current is 59 dB under
+     the tones, the switch channels' RF current 52 dB, the IF current 47 dB: the commutation,
+     whose division changes with the total current of a pair, sets the IIP3.
+- Fix: the CMFB's reference vref is now the bias block's CTAT node, the V_GS of an lvt NMOS in
+  weak inversion (0.49 V at tt, higher at slow and cold, lower at fast and hot), in place of
+  I_REF * R_REF. I_pair = vref / R_L then moves less than 1/R_L over the corners: more current at
+  ss_cold, where it buys IIP3, less at ff_hot, where it sharpens the commutation. With R_L
+  1.79 kohm (I_pair 0.27 mA at tt), lvt followers and pair sources of W=30 (12 fF less on sa/sb):
+  5 GHz gain 7.54 dB at ff_hot, 7.15 dB at ff_lv, 12.28 dB at ss_cold; IIP3 -6.99, -6.62 and
+  -7.28 dBm at tt, ss_cold and ff_hot; flatness 1.24 dB; offset 3.17, 3.53 and 3.29 mV at LO 4.0,
+  3.1 and 5.0 GHz (30 samples, tt); power 6.88 mW (`signoff run`, schematic, before drawing).
+
+### The IF nodes' common mode settled after the supply current (RV-5)
+- Seen: the startup bench took t_start_us from the supply current alone; at ss_cold the IF common
+  mode was still 132 mV under vref when the current had settled.
+- Fix: t_start_us is the later of the current's settling and the time after which the IF common
+  mode stays within 20 mV of vref (measure.py startup; a test case has the common mode settle
+  last). ss_cold now gives 0.454 us, set by the common mode.
+
+### The pairs' DC current cannot be probed on an extracted core
+- Seen: the offset bench printed each pair's current from device probes, which an extracted
+  netlist renumbers.
+- Fix: the offset bench prints vos_mv only; benches/pairs.sp prints the pair currents on the
+  schematic, run by `make pairs` (30 samples) and recorded.

@@ -1,0 +1,48 @@
+# jolmix: recorded runs
+
+Runs too long or too broad for CI, made by the make targets named with each table, and kept here
+with their failures. Every figure says whether it comes from the schematic (junction areas and
+estimated wire loads) or from the extracted core (the drawn jolmix_core with its extracted
+capacitance, the chokes, buffer and bias as schematic).
+
+## Two-tone IIP3, schematic
+
+`make twotone CORNER=tt` (and ss_cold, ff_hot), 2026-12-24, on the schematic of the gain-floor
+design. Tones at 4.000 and 4.010 GHz, LO 3.950 GHz, IM3 at 40 and 70 MHz (the larger of the two
+is taken), -35 and -30 dBm a tone in the available power of the 100 ohm differential source.
+iip3_dbm is the mean of the two levels' intercepts and is printed only where the IM3 slope is
+3 +- 0.3.
+
+| Corner | IIP3 at -35 dBm (dBm) | IIP3 at -30 dBm (dBm) | IM3 slope | Tone slope | iip3_dbm |
+|---|---|---|---|---|---|
+| tt | -6.98 | -7.01 | 2.99 | 0.98 | -6.99 |
+| ss_cold | -6.59 | -6.64 | 3.00 | 0.98 | -6.62 |
+| ff_hot | -7.27 | -7.28 | 2.99 | 0.98 | -7.28 |
+
+The first circuit gave -5.69 dBm at tt and -6.15 dBm at ss_cold on the same bench: the gain-floor
+design spends 1.3 dB of IIP3 at tt for 2.0 dB of gain at 5 GHz (tt) and 2.4 dB at ff_hot.
+
+## Crossings, schematic
+
+`make crossings`, 2026-12-24, on the schematic of the gain-floor design: the benches mix, conv,
+cmfb and startup (the shortest bench of each block: mix for the transconductor's tail and the
+pair sources, conv for the buffer, cmfb for the load and its CMFB, startup for the bias) at
+slow-cold and at each crossing of signoff/records/crossings.toml. "Passives" are the res and cap
+corners. Every row met at every crossing.
+
+| Corner | Process, supply, temperature, passives | gain 5 GHz (dB) | gain 4 GHz (dB) | if_dev (dB) | cmfb pm (deg) | start-up (us) | v_sd_src (V) | v_tail (V) | cm_err (mV) | power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.71 V, -20 C, high | 12.28 | 13.17 | 0.42 | 85.5 | 0.454 | 0.329 | 0.363 | -2.2 | 5.98 |
+| ff_lv_hot | ff, 1.71 V, 85 C, low | 7.15 | 8.08 | 0.01 | 86.0 | 0.384 | 0.413 | 0.398 | 1.6 | 7.01 |
+| ss_lv_hot_plow | ss, 1.71 V, 85 C, low | 8.25 | 9.23 | 0.01 | 85.9 | 0.297 | 0.374 | 0.369 | -1.0 | 7.58 |
+| ff_lv_hot_phigh | ff, 1.71 V, 85 C, high | 8.74 | 9.89 | 0.61 | 86.2 | 0.594 | 0.420 | 0.402 | 2.6 | 5.27 |
+| ff_hot_phigh | ff, 1.89 V, 85 C, high | 9.17 | 10.28 | 0.48 | 86.0 | 0.534 | 0.462 | 0.469 | 3.0 | 6.12 |
+| ss_cold_plow | ss, 1.71 V, -20 C, low | 10.38 | 11.16 | 0.03 | 85.8 | 0.319 | 0.324 | 0.352 | -3.4 | 7.92 |
+| ff_cold | ff, 1.89 V, -20 C, low | 10.27 | 10.94 | 0.11 | 84.8 | 0.275 | 0.389 | 0.469 | -0.5 | 8.40 |
+
+The lowest gain at 5 GHz is at ff_lv_hot, which is kept as the row gain_5g_lv.
+
+## Pair currents, schematic
+
+`make pairs`, 2026-12-24, tt, 30 mismatch samples, LO 4 GHz, no RF: pair A 0.256 to 0.291 mA
+(sigma 8.8 uA), pair B 0.255 to 0.283 mA (sigma 7.5 uA).
