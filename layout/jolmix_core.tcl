@@ -15,8 +15,6 @@ namespace eval ::core {
     variable gap_gm 3.0
     variable gap_quad 2.0
     variable gap_load 2.0
-    # fold nodes out to the side edges (1), or pins left on the tank straps (0)
-    variable fp_edge 0
     # tank straps: metal3, wide enough for the 1 mA of each fold node
     variable wt 0.6
 }
@@ -85,7 +83,7 @@ proc ::core::pin {name layer x y} {
 
 proc ::core::draw {} {
     variable x0; variable bus; variable gap_gm; variable gap_quad; variable gap_load
-    variable fp_edge; variable wt
+    variable wt
     units microns
     snap internal
     drc off
@@ -185,14 +183,10 @@ proc ::core::draw {} {
         hw metal3 $yi $qx $e 0.4
         pin $port metal3 [expr {$e < $x0 ? $e + 0.5 : $e - 0.5}] $yi
     }
-    foreach port {fp fn} edge [list $xl $xr] {
+    # fold-node pins stay on the tank straps: out to the edge they would add 5 fF a side
+    foreach port {fp fn} {
         lassign [at jolmix_quad $port] qx
-        if {$fp_edge} {
-            hw metal3 $yj $qx $edge $wt
-            pin $port metal3 [expr {$edge < $x0 ? $edge + 0.5 : $edge - 0.5}] $yj
-        } else {
-            pin $port metal3 $qx $yj
-        }
+        pin $port metal3 $qx $yj
     }
     pin vdd metal1 [expr {$xr - 0.5}] [expr {$lyd - 3.0}]
 

@@ -148,7 +148,8 @@ slow, cold, high-resistance one, where the gain is highest.
   1.79 kohm (I_pair 0.27 mA at tt), lvt followers and pair sources of W=30 (12 fF less on sa/sb):
   5 GHz gain 7.54 dB at ff_hot, 7.15 dB at ff_lv, 12.28 dB at ss_cold; IIP3 -6.99, -6.62 and
   -7.28 dBm at tt, ss_cold and ff_hot; flatness 1.24 dB; offset 3.17, 3.53 and 3.29 mV at LO 4.0,
-  3.1 and 5.0 GHz (30 samples, tt); power 6.88 mW (`signoff run`, schematic, before drawing).
+  3.1 and 5.0 GHz (30 samples, tt); power 6.88 mW (`signoff run`, schematic, before drawing, with
+  each load still one 7 um wide resistor of the same value).
 
 ### The IF nodes' common mode settled after the supply current (RV-5)
 - Seen: the startup bench took t_start_us from the supply current alone; at ss_cold the IF common
@@ -162,3 +163,48 @@ slow, cold, high-resistance one, where the gain is highest.
   netlist renumbers.
 - Fix: the offset bench prints vos_mv only; benches/pairs.sp prints the pair currents on the
   schematic, run by `make pairs` (30 samples) and recorded.
+
+## Drawn core
+
+The core is drawn by layout/jolmix_core.tcl, which sources one script a block (jolmix_gm.tcl,
+jolmix_quad.tcl, jolmix_load.tcl), places the kit's device generators and wires them with
+straight metal. `signoff run signoff/jolmix_core.toml` judges DRC (KLayout and Magic), LVS and
+the extraction.
+
+### The kit's generators do not draw every schematic size
+- Seen: a MIM unit is at most 30 x 30 um, and res_high_po is drawn only at 0.35, 0.69, 1.41,
+  2.85 and 5.73 um; the schematic had 32 x 32 um caps, a 45 x 45 um compensation cap and 7 um wide
+  loads.
+- Fix: each 2 pF cap is two 22.6 um units (2.07 pF), the compensation cap four 22.4 um units
+  (4.07 pF), each load two parallel strings of two 5.73 um segments (W*L 694 um2 a side, above the
+  150 um2 that the offset budget asks); the schematic carries the same instances.
+
+### sa and sb carried twice the planned wiring
+- Seen: the quad's first layout put 68 fF of wiring on each pair's common source besides C_f's
+  own plates (planned 29 fF): 28 fF to the IF tracks beside it, 12 fF to vdd, 21 fF from C_f's
+  bottom plate to the substrate. At about 0.025 dB a femtofarad at ff_hot, 1 dB of gain at 5 GHz.
+- Cause: sa/sb buses ran beside the IF tracks and over the vdd straps, and the generator puts
+  full-length metal1 on every finger.
+- Fix: C_f moved under the switch row with its bottom-plate strap facing the row, the sa/sb
+  buses on met3 under the row away from the IF tracks, metal1 over 70% of each sa/sb finger and a
+  short piece on the IF and vdd fingers: 46 fF, of which 21 fF is C_f's own bottom plate (the cap
+  alone extracts 22 fF). The fold-node straps are about 6 um of met3, 8 fF a side with the pins
+  left on them (moving the pins to the core's edge would add 5 fF a side).
+
+### Inner nets of the extracted core had other names
+- Seen: the mix bench's probes of v(xdut.xcore.xgm.vt) and v(xdut.xcore.xquad.sa) gave "no such
+  vector" on the extracted core.
+- Cause: the extracted core is flat (xgm.vt becomes xgm_vt), and signoff renames schematic paths
+  only for a listed cell instantiated in the deck itself; here the core sits inside the top cell.
+- Fix: the mix bench probes the flat names; the noise command reads them from its netlist.
+
+### Cost of extraction
+- Seen (`signoff run`, extracted core against the schematic before drawing): gain at 5 GHz
+  6.73 against 7.54 dB at ff_hot, 9.39 against 10.17 dB at tt; flatness 1.49 against 1.24 dB;
+  gain at IF 264 MHz 1.38 against 0.45 dB under that at 10 MHz at ss_hot; offset 3.42, 3.82 and
+  3.83 mV against 3.17, 3.53 and 3.29 mV at LO 4.0, 3.1 and 5.0 GHz (the schematic's loads were
+  then one 7 um wide resistor a side, with less area than the drawn 2 x 2 segments).
+- Cause: the fold and sa/sb wiring above, and 62 fF of wiring on each IF node (edge straps, the
+  load's tracks) against 35 fF estimated.
+- Fix: none needed for the rows: every one holds on the extracted core, gain_5g with 1.7 dB and
+  gain_5g_lv with 1.3 dB of margin.

@@ -5,6 +5,32 @@ with their failures. Every figure says whether it comes from the schematic (junc
 estimated wire loads) or from the extracted core (the drawn jolmix_core with its extracted
 capacitance, the chokes, buffer and bias as schematic).
 
+## Two-tone IIP3, extracted core
+
+`make twotone CORNER=tt` (and ss_cold, ff_hot), 2026-12-25, on the extracted core (chokes, buffer
+and bias as schematic), the same bench and levels as below.
+
+| Corner | IIP3 at -35 dBm (dBm) | IIP3 at -30 dBm (dBm) | IM3 slope | Tone slope | iip3_dbm |
+|---|---|---|---|---|---|
+| tt | -6.82 | -6.81 | 2.98 | 0.98 | -6.82 |
+| ss_cold | -6.54 | -6.55 | 2.99 | 0.98 | -6.55 |
+| ff_hot | -7.05 | -7.02 | 2.97 | 0.98 | -7.04 |
+
+## Crossings, extracted core
+
+`make crossings`, 2026-12-25, on the extracted core, the same benches and corners as below. Every
+row met at every crossing; the lowest gain at 5 GHz is again at ff_lv_hot, 6.34 dB.
+
+| Corner | gain 5 GHz (dB) | gain 4 GHz (dB) | if_dev (dB) | cmfb pm (deg) | start-up (us) | v_sd_src (V) | v_tail (V) | cm_err (mV) | power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 11.53 | 12.97 | 0.94 | 85.6 | 0.469 | 0.328 | 0.361 | -2.2 | 5.96 |
+| ff_lv_hot | 6.34 | 7.89 | 0.29 | 86.1 | 0.403 | 0.413 | 0.400 | 1.6 | 7.02 |
+| ss_lv_hot_plow | 7.47 | 9.00 | 0.39 | 85.9 | 0.311 | 0.373 | 0.367 | -1.0 | 7.57 |
+| ff_lv_hot_phigh | 7.69 | 9.68 | 1.08 | 86.2 | 0.617 | 0.420 | 0.404 | 2.6 | 5.29 |
+| ff_hot_phigh | 8.12 | 10.08 | 0.94 | 86.1 | 0.556 | 0.462 | 0.471 | 3.0 | 6.13 |
+| ss_cold_plow | 9.78 | 10.97 | 0.26 | 85.9 | 0.332 | 0.323 | 0.351 | -3.4 | 7.90 |
+| ff_cold | 9.66 | 10.81 | 0.08 | 84.9 | 0.287 | 0.389 | 0.471 | -0.5 | 8.42 |
+
 ## Two-tone IIP3, schematic
 
 `make twotone CORNER=tt` (and ss_cold, ff_hot), 2026-12-24, on the schematic of the gain-floor
