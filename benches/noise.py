@@ -3,7 +3,8 @@
 noise analysis, and its devices are silent in transient).
 
 signoff runs this command at each corner with $SIGNOFF_HEADER (the corner's models) and
-$SIGNOFF_NETLIST (the leaf blocks); the top and core come from ip/. One ngspice deck, three parts:
+$SIGNOFF_NETLIST (the leaf blocks, the extracted core among them); the top comes from ip/. One
+ngspice deck, three parts:
   1. .noise at RF 4 GHz, the LO static at its balance point (both switches of a pair half on):
      S_rf, the noise at the pairs' inputs v(sa) - v(sb); and by two .ac runs the transfer from
      each 50 ohm source's EMF to that node, so that the sources' own share is
