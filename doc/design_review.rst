@@ -94,7 +94,7 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - minor
      - LO at 0 in start-up; offset samples at tt only
      - CI's wall time, printed by make test
-     - whole sign-off of the mixer 5 minutes on 8 cores
+     - make test 326 s on 8 cores (.ci/run, clean clone)
    * - SR-1
      - Offset checked only at LO 4 GHz, while the fold tank's impedance, and with it the rectified
        switch-threshold term, changes across the band

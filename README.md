@@ -50,9 +50,8 @@ under its common-centroid switch row in the middle, the loads and CMFB on top
 The figures below come from `signoff run signoff/jolmix.toml` of 2026-12-25 on the **extracted
 core** (jolmix_core as drawn, capacitance extracted, with the chokes, buffer and bias as
 schematic; signoff's own tables call such a run "on the schematic" because those three blocks
-are), at each locked corner with the kit's combined models; the mix bench's figures are from
-`signoff sim signoff/jolmix.toml mix` on the same netlists after its probes were renamed for the
-extracted core. `signoff run signoff/jolmix_core.toml` (DRC in KLayout and Magic, LVS, extraction,
+are), at each locked corner with the kit's combined models, as `make test` ran it in .ci/run on a
+clean clone (326 s on 8 cores). `signoff run signoff/jolmix_core.toml` (DRC in KLayout and Magic, LVS, extraction,
 its row and its layout fault) ends SIGNOFF PASS; the mixer's run ends SIGNOFF OPEN, the model's
 rows and parts being on signoff/pending. No figure here comes from a model. Corners: tt tt 1.8 V
 27 C; ss_cold ss 1.71 V -20 C; ss_hot ss 1.71 V 85 C; ff_hot ff 1.89 V 85 C (passives high at ss,
