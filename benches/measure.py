@@ -154,13 +154,7 @@ def settle_time(t, i, share=0.05, tail=0.05):
     final = final_value(t, i, tail)
     if final == 0:
         raise MeasureError("the final current is zero")
-    outside = np.nonzero(np.abs(i - final) > share * abs(final))[0]
-    if len(outside) == 0:
-        return float(t[0]), final
-    last = outside[-1]
-    if last + 1 >= len(t):
-        raise MeasureError("the current is still outside its band at the end of the run")
-    return float(t[last + 1]), final
+    return within_time(t, i - final, share * abs(final)), final
 
 
 def tian(v1, i2):
