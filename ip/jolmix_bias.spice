@@ -1,5 +1,4 @@
-* jolmix_bias: every bias voltage of the mixer. 0.14 mA from vdd at tt (0.12-0.18 mA over the
-* corners; budget 0.2 mA), start-up included.
+* jolmix_bias: every bias voltage of the mixer, within the 0.2 mA budget, start-up included.
 * Reference: a temperature-flat current I_REF (9.7 uA at tt) into the lvt diode XPCC (gate line
 * pcc), the sum of two parts with opposite temperature slopes:
 *   PTAT, 4.0 uA: the weak-inversion beta multiplier (XMN1 : XMN2 = 1 : 4 over R_S) gives

@@ -11,12 +11,12 @@
 
 * Current sources: pfet_01v8 L=0.5 W=250 = 0.5 mA / (2 uA/um) by the contract, 50 fingers of
 * 5 um (the finger width of the bias's vbp diode, so that narrow-width effects match). V_SD,sat
-* about 0.15 V; at ss_cold (1.71 V, -20 C) the output at 0.4 V + V_SG leaves V_SD = 0.32 V.
+* about 0.15 V; at ss_cold (1.71 V, -20 C) the output at vref + V_SG leaves V_SD = 0.58 V.
 * 125 um2 each: their mismatch reaches the output as dI/gm_f, about 0.4 mV a side.
 XSP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08
 XSN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08
 
-* followers, lvt so that the output (vref + V_SG) leaves the sources 0.3 V at ss_cold with
+* followers, lvt so that the output (vref + V_SG) leaves the sources 0.58 V at ss_cold with
 * vref at 0.53 V; 79 um2 each for offset (1.2 mV a device); own well on the output
 XFP vss ifp outp outp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=225 nf=25 ad=33.93 as=33.93 pd=241.54 ps=241.54
 XFN vss ifn outn outn sky130_fd_pr__pfet_01v8_lvt L=0.35 W=225 nf=25 ad=33.93 as=33.93 pd=241.54 ps=241.54

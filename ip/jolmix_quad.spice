@@ -1,4 +1,4 @@
-* jolmix_quad: current-fed PMOS LO switching quad, 0.3 mA a pair
+* jolmix_quad: current-fed PMOS LO switching quad, 0.27 mA a pair at tt
 * pair A on sa (from fp): lop switch to ifp, lon switch to ifn
 * pair B on sb (from fn): lon switch to ifp, lop switch to ifn
 .subckt jolmix_quad fp fn lop lon ifp ifn vcs vlo vdd vss
