@@ -34,13 +34,13 @@ R_S = 100.0
 
 def defined(netlist):
     """Names of the subcircuits that the netlist defines, in lower case."""
-    return set(re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", pathlib.Path(netlist).read_text()))
+    return {name.lower() for name in re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
 
 
 def top_text(netlist):
-    """The top, and the core unless the netlist holds it (drawn and extracted), without their
-    .include lines: the leaf blocks come from the netlist."""
-    names = ["jolmix.spice"] if "jolmix_core" in {name.lower() for name in defined(netlist)} else ["jolmix_core.spice", "jolmix.spice"]
+    """The top, and the core unless the netlist holds it (extracted, or its schematic under
+    --schematic), without their .include lines: the leaf blocks come from the netlist."""
+    names = ["jolmix.spice"] if "jolmix_core" in defined(netlist) else ["jolmix_core.spice", "jolmix.spice"]
     return "\n".join(line for name in names
                      for line in (ROOT / "ip" / name).read_text().split("\n") if not line.lower().startswith(".include"))
 
