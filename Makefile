@@ -1,11 +1,3 @@
-# jolmix: make        runs the mixer's benches at the typical corner and prints their results tables
-#         make test   what CI runs: the measurement tests, the layout, every sign-off configuration, the pending list
-#         make layout the drawn core, build/layout/jolmix_core.gds (never committed)
-#         make layout-png  doc/jolmix_core_layout.png from that GDS (committed with layout/png_core.py)
-#         make gmid   gm/ID tables of the kit's devices (generated into build/gmid, not committed)
-#         make twotone CORNER=...   transistor two-tone IIP3 at one corner (recorded, outside CI)
-#         make pairs                each switch pair's DC current over 30 mismatch samples (recorded)
-#         make crossings            each block's shortest bench at the crossings (recorded, outside CI)
 CONFIG  := signoff/jolmix.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: all sim test unit layout layout-png signoff gmid twotone pairs crossings clean
+.PHONY: all sim test unit layout layout-png signoff gmid twotone pairs crossings ramp curves op clean
 
 all: sim
 
@@ -58,6 +50,15 @@ twotone:
 
 pairs:
 	$(SIGNOFF) sim $(CONFIG) pairs --corner tt --schematic --samples 30 --out build/records/pairs
+
+ramp:
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/ramp
+
+op:
+	$(SIGNOFF) sim $(CONFIG) op --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/op
+
+curves:
+	$(SIGNOFF) sim $(CONFIG) flat --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/flat
 
 crossings:
 	$(SIGNOFF) sim signoff/records/crossings.toml mix conv cmfb startup --corner $(CROSSINGS) --out build/records/crossings

@@ -1,8 +1,4 @@
-* jolmix cmfb: CMFB loop gain by Tian's method, broken between vcs_o (the DDA's output, driving)
-* and vcs (the I_pair sources' gates), with zero-value sources Vi and Ii; LO and RF at 0 (operating
-* point). The top's netlist is repeated here with the break. Prints vcs and cm_err_mv (IF common mode
-* less vref, mV) from the operating point; post (measure.py loop) prints ugb_mhz, and pm_deg only
-* where abs(cm_err_mv) <= 20 (DR-3).
+* jolmix cmfb: loop gain by Tian's method, broken between vcs_o and vcs
 .include ../ip/jolmix.spice
 Vsup vdd 0 {vdd}
 Rrfp rfp 0 50

@@ -1,6 +1,4 @@
-* jolmix flat: conversion gain at RF 3.1, 3.5, 4.0, 4.5 and 5.0 GHz, each with the LO 10 MHz below
-* post (measure.py flat): gain at each RF over 200-300 ns (whole RF and IF periods at each),
-* and var_db = max - min.
+* jolmix flat: RF 3.1 to 5.0 GHz, LO 10 MHz below
 .include ../ip/jolmix.spice
 .param frf=3.1e9 flo=3.09e9 arf=2.5m alo=0.15
 .include drive.spice

@@ -1,6 +1,4 @@
-* jolmix iso: LO-to-RF isolation, LO 5 GHz, RF sources at 0 V (50 ohm)
-* post (measure.py iso): lo_rf_db = 20 log10(0.3 V differential LO EMF over the 5 GHz DFT of
-* v(rfp)-v(rfn)), over 20-40 ns (100 LO periods).
+* jolmix iso: LO to RF isolation at 5 GHz
 .include ../ip/jolmix.spice
 .param flo=5e9 frf=5e9 arf=0 alo=0.15
 .include drive.spice

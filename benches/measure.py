@@ -1,35 +1,5 @@
 #!/usr/bin/env python3
-"""Measurements of jolmix's benches, run after a deck (signoff's post) on what the deck wrote.
-
-Each command prints `name = number` lines and nothing for a figure it could not find. A missing
-or garbled input, or a window that is not whole periods of the frequency asked for, is an error
-(exit 2): never a zero or a silent skip.
-
-  gain    FILE --rf F --if F --window T0 T1 --name NAME
-          conversion gain in dB: DFT of v(outp)-v(outn) at the IF over DFT of v(rfp)-v(rfn)
-          at the RF, over the same window of whole periods of both.
-  flat    FILE... --rf F... --if F --window T0 T1
-          gain at each RF (gain_<MHz>_db) and var_db = max - min.
-  conv    FILE10 FILE264 --rf F --if F10 F264 --window10 T0 T1 --window264 T0 T1
-          gain_db (IF 10 MHz), gain_if264_db and if_dev_db = abs(G264 - G10).
-  startup FILE --i-design A
-          t_start_us: time from t=0 after which the supply current stays within 5% of its
-          final value (mean of the last 5% of the run) and the IF common mode stays within
-          20 mV of vref; printed only if the final current lies within 25% of the design
-          current. i_final_ma always, and t_cm_us, the common mode's own time.
-  loop    FILE1 FILE2 --cm-err-mv X
-          CMFB loop gain by Tian's method from two AC runs (voltage then current injection):
-          ugb_mhz and pm_deg; pm_deg only where abs(cm_err_mv) <= 20.
-  twotone LOW HIGH --dbm P P --tones F1 F2 --im3 F3 F4 --window T0 T1
-          per level, the output tones' mean amplitude and the larger IM3 product of v(outp)-v(outn);
-          iip3 at each level as P + (tone dB - IM3 dB) / 2, im3_slope in dB/dB between the levels,
-          and iip3_dbm (their mean) only where the levels are 5 dB apart or more and the slope is
-          3 +- 0.3. P is each tone's available power.
-  iso     FILE --f F --window T0 T1 --emf V
-          lo_rf_db = 20 log10(differential LO EMF / DFT of v(rfp)-v(rfn) at F), and
-          lo_rf_cm_db the same for the common mode (v(rfp)+v(rfn))/2, which a symmetric
-          circuit does not cancel.
-"""
+"""Measurements of jolmix's benches, made on the data that a deck wrote."""
 import argparse
 import math
 import sys
@@ -189,41 +159,41 @@ def emit(name, value):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__, epilog="Each command prints name = number lines, and nothing for a figure it could not find. A missing or garbled input, or a window that is not whole periods of the frequency asked for, exits 2.")
     sub = parser.add_subparsers(dest="what", required=True)
-    p = sub.add_parser("gain")
+    p = sub.add_parser("gain", help="conversion gain in dB: DFT of v(outp)-v(outn) at the IF over DFT of v(rfp)-v(rfn) at the RF, over one window of whole periods of both")
     p.add_argument("file")
     p.add_argument("--rf", type=float, required=True)
     p.add_argument("--if", dest="f_if", type=float, required=True)
     p.add_argument("--window", type=float, nargs=2, required=True)
     p.add_argument("--name", default="gain_db")
-    p = sub.add_parser("flat")
+    p = sub.add_parser("flat", help="gain at each RF (gain_<MHz>_db) and var_db = max - min")
     p.add_argument("files", nargs="+")
     p.add_argument("--rf", type=float, nargs="+", required=True)
     p.add_argument("--if", dest="f_if", type=float, required=True)
     p.add_argument("--window", type=float, nargs=2, required=True)
-    p = sub.add_parser("conv")
+    p = sub.add_parser("conv", help="gain_db at IF 10 MHz, gain_if264_db and if_dev_db = abs(G264 - G10)")
     p.add_argument("file10")
     p.add_argument("file264")
     p.add_argument("--rf", type=float, required=True)
     p.add_argument("--if", dest="f_if", type=float, nargs=2, required=True)
     p.add_argument("--window10", type=float, nargs=2, required=True)
     p.add_argument("--window264", type=float, nargs=2, required=True)
-    p = sub.add_parser("startup")
+    p = sub.add_parser("startup", help="t_start_us: the time after which the supply current stays within 5%% of its final value and the IF common mode within 20 mV of vref, only if the final current lies within 25%% of the design current; i_final_ma and t_cm_us")
     p.add_argument("file")
     p.add_argument("--i-design", type=float, required=True)
-    p = sub.add_parser("loop")
+    p = sub.add_parser("loop", help="CMFB loop gain by Tian's method from a voltage and a current injection run: ugb_mhz, and pm_deg only where abs(cm_err_mv) <= 20")
     p.add_argument("file1")
     p.add_argument("file2")
     p.add_argument("--cm-err-mv", type=float, required=True)
-    p = sub.add_parser("twotone")
+    p = sub.add_parser("twotone", help="output tones and the larger IM3 product at each level, iip3 at each level in the available power of each tone, im3_slope, and iip3_dbm only where the levels are 5 dB apart or more and the slope is 3 +- 0.3")
     p.add_argument("low")
     p.add_argument("high")
     p.add_argument("--dbm", type=float, nargs=2, required=True)
     p.add_argument("--tones", type=float, nargs=2, required=True)
     p.add_argument("--im3", type=float, nargs=2, required=True)
     p.add_argument("--window", type=float, nargs=2, required=True)
-    p = sub.add_parser("iso")
+    p = sub.add_parser("iso", help="lo_rf_db = 20 log10(differential LO EMF over the DFT of v(rfp)-v(rfn) at F), and lo_rf_cm_db for the common mode")
     p.add_argument("file")
     p.add_argument("--f", type=float, required=True)
     p.add_argument("--window", type=float, nargs=2, required=True)

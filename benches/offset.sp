@@ -1,7 +1,4 @@
-* jolmix offset: IF DC offset with the LO on and no RF, before trim; one mismatch sample a run
-* vos_mv: the signed mean of v(outp)-v(outn) over whole LO periods, 60-100 ns (40 ns holds whole
-* periods of every LO that the rows set: 3.1, 4.0 and 5.0 GHz), after the IF has settled from the
-* operating point. The LO frequency flo is a parameter, so rows can set it (at = {flo = ...}).
+* jolmix offset: LO on, no RF, one mismatch sample a run
 .include ../ip/jolmix.spice
 .param flo=4e9 frf=4e9 arf=0 alo=0.15
 .include drive.spice

@@ -1,5 +1,4 @@
-* jolmix pairs: each switch pair's DC current from its own I_pair source, LO 4 GHz on, no RF
-* device probes need the schematic: run by `make pairs` (signoff sim --schematic), outside CI
+* jolmix pairs: each switch pair's DC current, LO 4 GHz on, no RF
 .include ../ip/jolmix.spice
 .param flo=4e9 frf=4e9 arf=0 alo=0.15
 .include drive.spice

@@ -1,8 +1,4 @@
-* jolmix startup: bias start-up after a 10 ns supply step, every node from 0 V (uic), LO and RF at 0
-* post (measure.py startup): t_start_us, the time after which the supply current stays within 5% of
-* its final value (mean of the last 100 ns) and the IF common mode within 20 mV of vref, printed only
-* if that final current is within 25% of the design's 3.9 mA (DR-5); i_final_ma. i_leg_ua: the
-* start-up leg's current at the end of the run.
+* jolmix startup: 10 ns supply step from 0 V, LO and RF at 0
 .include ../ip/jolmix.spice
 .param flo=4e9 frf=4e9 arf=0 alo=0
 .include drive.spice

@@ -1,6 +1,4 @@
-* jolmix twotone: tones at 4.000 and 4.010 GHz, LO 3.950 GHz; IF tones at 50 and 60 MHz, IM3 at 40 and 70 MHz
-* post (measure.py twotone): per level, output tones and IM3 over 200-300 ns; iip3_dbm in the available power of
-* the 100 ohm differential source, printed only where the IM3 slope is 3 +- 0.3.
+* jolmix twotone: tones 4.000 and 4.010 GHz, LO 3.950 GHz
 .include ../ip/jolmix.spice
 .param flo=3.95e9 alo=0.15 f1=4.0e9 f2=4.01e9 atone=7.953m
 * each tone's EMF is atone peak a side: P = (2 atone)^2 / (8 * 100 ohm), -35 dBm at 7.953 mV

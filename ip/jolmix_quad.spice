@@ -1,25 +1,26 @@
-* jolmix_quad: current-fed PMOS LO switching quad, 0.27 mA a pair at tt
-* pair A on sa (from fp): lop switch to ifp, lon switch to ifn
-* pair B on sb (from fn): lon switch to ifp, lop switch to ifn
+* jolmix_quad
 .subckt jolmix_quad fp fn lop lon ifp ifn vcs vlo vdd vss
 
-* pair sources; L=0.25 for ro (7 kohm), W=30 for 12 fF on the tank node
+* pair sources, 0.27 mA each at tt
+* L=0.25 for 7 kohm of ro; W=30 for 12 fF on the tank node
 XMSA sa vcs vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMSB sb vcs vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* fold coupling C_f, two units of 1.03 pF a side
+* fold coupling, two units of 1.03 pF a side
 XCFA1 fp sa sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 XCFA2 fp sa sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 XCFB1 fn sb sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 XCFB2 fn sb sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 
-* switches, never lvt; 12 um2 each for offset, the tank caps the area
+* switches, pair A on sa and pair B on sb
+* never lvt; 12 um2 each for offset, the tank caps the area
 XSA1 sa gA1 ifp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XSA2 sa gA2 ifn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XSB1 sb gB1 ifp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XSB2 sb gB2 ifn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* LO coupling, 2.07 pF a gate, bottom plate on the pin
+* lo coupling, bottom plate on the pin
+* 2.07 pF a gate into about 100 fF
 XCLA1A gA1 lop sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 XCLA1B gA1 lop sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 XCLA2A gA2 lon sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
@@ -29,7 +30,8 @@ XCLB1B gB1 lon sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 XCLB2A gB2 lop sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 XCLB2B gB2 lop sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 
-* gate bias, 20 kohm: 50 times the gate's reactance at 3.1 GHz
+* gate bias
+* 20 kohm: 50 times the gate's reactance at 3.1 GHz
 XRGA1 vlo gA1 vss sky130_fd_pr__res_high_po W=0.35 L=20
 XRGA2 vlo gA2 vss sky130_fd_pr__res_high_po W=0.35 L=20
 XRGB1 vlo gB1 vss sky130_fd_pr__res_high_po W=0.35 L=20

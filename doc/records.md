@@ -16,6 +16,21 @@ and bias as schematic), the same bench and levels as below.
 | ss_cold | -6.54 | -6.55 | 2.99 | 0.98 | -6.55 |
 | ff_hot | -7.05 | -7.02 | 2.97 | 0.98 | -7.04 |
 
+## Supply ramp, extracted core
+
+`make ramp`, 2026-12-25, on the extracted core (chokes, buffer and bias as schematic): the supply
+ramps from 0 to its corner's value over 100 us, every node starting from 0 V, LO and RF at 0.
+The start-up measure is the startup bench's: t_start_us is counted from the start of the ramp, so
+it follows the ramp itself, and it is printed only when the final supply current lies within 25%
+of 3.9 mA. The bias started at every corner, and the start-up leg carries no current at the end.
+
+| Corner | Final supply current (mA) | Supply current within 5% and IF common mode within 20 mV of vref (us) | IF common mode within 20 mV of vref (us) | Start-up leg at the end |
+|---|---|---|---|---|
+| tt | 3.82 | 90.7 | 69.6 | under 1 fA |
+| ss_cold | 3.49 | 91.5 | 78.3 | under 1 fA |
+| ss_hot | 3.36 | 91.7 | 67.8 | under 1 fA |
+| ff_hot | 4.32 | 90.3 | 62.7 | under 1 fA |
+
 ## Crossings, extracted core
 
 `make crossings`, 2026-12-25, on the extracted core, the same benches and corners as below. Every
