@@ -5,12 +5,13 @@ PYTHON_EXE ?= python3
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
+JOBS    ?= $(shell nproc)
 
 .PHONY: all sim test unit layout layout-png signoff gmid twotone pairs crossings ramp curves op clean
 
 all: sim
 
-BENCHES := mix conv flat cmfb startup iso noise
+BENCHES := mix conv flat cmfb startup iso noise model model_check
 
 sim:
 	@mkdir -p build; echo "Schematic at $(CORNER) (signoff sim, one bench at a time; logs in build/sim-BENCH.log)"; \
@@ -32,7 +33,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/png_core.py build/layout/jolmix_core.gds doc/jolmix_core_layout.png
 
 signoff:
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 test:
 	@start=$$(date +%s); status=0; \

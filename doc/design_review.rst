@@ -33,8 +33,8 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - Offset budget used pair coefficients where the kit gives per-device ones
      - blocks
      - Per-device figures times sqrt(2); loads 694 um2 a side, switches 12 um2, LO caps 2.07 pF
-     - offset rows; the model's offset terms come with the model
-     - 3.42 / 3.82 / 3.83 mV at LO 4.0 / 3.1 / 5.0 GHz; model pending
+     - offset rows; the model's offset terms (model bench)
+     - 3.42 / 3.82 / 3.83 mV at LO 4.0 / 3.1 / 5.0 GHz; model 3.99 mV at tt (3.66 to 4.33 over the corners)
    * - DR-3
      - One-stage DDA cannot reach the control voltage; the loop saturates
      - blocks
@@ -57,8 +57,8 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - Start-up set by the CMFB's slew, 0.9 to 3.9 us
      - blocks
      - Compensation returned to vdd, DDA degenerated, LO at 0 in the start-up bench
-     - row startup; the 100 us ramp is not recorded yet (pending)
-     - 0.469 us worst (ss_cold)
+     - row startup; ``make ramp`` (100 us supply ramp, recorded)
+     - 0.469 us worst (ss_cold); the ramp starts at every corner
    * - DR-7
      - Tail node at 0.15 to 0.25 V at ss_cold, cascode in triode
      - blocks
@@ -69,8 +69,8 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - Linearity budget: starvation taken for the linear limit, dBm at the pins 6 dB high
      - blocks
      - IIP3 in the available power of the 100 ohm source; the model's starvation from an LO-on bench
-     - ``make twotone`` (recorded); the iip3 row comes with the model
-     - -6.5 to -7.0 dBm on the extracted core; model pending
+     - iip3 row (model); ``make twotone`` (recorded)
+     - model -5.77 to -6.93 dBm; two-tone -6.55 to -7.04 dBm on the extracted core
    * - DR-9
      - Quad input resistance below its floor; fold share spreads 2.1 to 2.7 dB over the band
      - blocks
@@ -120,15 +120,15 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - margin
      - IIP3 held at -8 dBm or better while raising gain: the V_GS-referenced vref gives ss_cold more
        I_pair, where the IIP3 floor is; lvt followers keep the buffer's headroom at 0.49 to 0.53 V
-     - ``make twotone`` at tt, ss_cold, ff_hot (recorded); the iip3 row comes with the model
-     - -6.82, -6.55, -7.04 dBm (schematic: -6.99, -6.62, -7.28)
+     - iip3 row (model) and its fault load_length_doubled; ``make twotone`` at tt, ss_cold, ff_hot (recorded)
+     - two-tone -6.82, -6.55, -7.04 dBm, model -6.93, -6.64, -6.77 dBm; the fault gives -10.4 to -11.5 dBm
    * - RV-4
      - The DSB noise estimate is not a bound in either direction
      - margin (stretch row)
-     - none yet: the model's noise figure, with the switch and gate noise weighted over the LO phase
-       and the harmonic folding, is to replace it
-     - nf_dsb (stretch, pending with this reason)
-     - 12.4 to 14.6 dB (estimate)
+     - The model's noise figure: switch, gate-resistor and LO noise averaged over 24 static LO
+       phases, noise at 3 and 5 times the LO folded with the steering's harmonics, each part printed
+     - nf_dsb (stretch) and the model bench; tests/test_model_noise.py
+     - 9.7 to 12.7 dB (estimate); misses the stretch limit at ss_hot and ff_hot, on pending
    * - RV-5
      - Start-up time read from the supply current while the IF common mode was still 132 mV off
      - minor

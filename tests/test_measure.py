@@ -1,5 +1,3 @@
-"""Tests of jolmix's own measurements (benches/measure.py): known answers, reversed inputs,
-both orders where a worst or a spread is picked, and missing or garbled input."""
 import math
 import os
 import pathlib

@@ -4,7 +4,7 @@ A folded double-balanced down-conversion mixer for the direct-conversion receive
 UWB radio, in SKY130: RF 3.1 to 5.0 GHz to a zero IF, 1.71 to 1.89 V, -20 to 85 C. An NMOS
 transconductor drives two fold nodes held at the supply by 10 nH chokes; from each fold node a
 MIM cap takes the RF current into one pair of a PMOS LO switching quad, and each pair has its own
-small PMOS current source. So the switch current (0.3 mA a pair) is set apart from the
+small PMOS current source. So the switch current (0.27 mA a pair at tt) is set apart from the
 transconductor's 2 mA, and each pair is current-fed: a switch's threshold error moves its
 switching instants, not its DC current. Resistive IF loads with a differential-difference CMFB
 that trims the pairs' sources, lvt source-follower buffers into the baseband's 1 pF, and a
@@ -47,79 +47,79 @@ under its common-centroid switch row in the middle, the loads and CMFB on top
 
 ## Results
 
-The figures below come from `signoff run signoff/jolmix.toml` of 2026-12-25 on the **extracted
-core** (jolmix_core as drawn, capacitance extracted, with the chokes, buffer and bias as
-schematic; signoff's own tables call such a run "on the schematic" because those three blocks
-are), at each locked corner with the kit's combined models, as `make test` ran it in .ci/run on a
-clean clone (326 s on 8 cores). `signoff run signoff/jolmix_core.toml` (DRC in KLayout and Magic, LVS, extraction,
-its row and its layout fault) ends SIGNOFF PASS; the mixer's run ends SIGNOFF OPEN, the model's
-rows and parts being on signoff/pending. No figure here comes from a model. Corners: tt tt 1.8 V
-27 C; ss_cold ss 1.71 V -20 C; ss_hot ss 1.71 V 85 C; ff_hot ff 1.89 V 85 C (passives high at ss,
-low at ff); fast-cold is ff 1.89 V -20 C.
+The figures below come from `signoff run signoff/jolmix.toml` of 2026-12-25 (the run that
+`make test` makes) on the **extracted core**: jolmix_core as drawn, capacitance extracted, with
+the chokes, buffer and bias as schematic. signoff's own tables call such a run "on the
+schematic" because those three blocks are. Rows marked model come from the Python model
+(model/), whose parameters come from block benches run at the same corner on the same netlists.
+Both configurations end SIGNOFF PASS. doc/datasheet.md holds the full table, the plots and the
+recorded runs' figures; doc/records.md holds the recorded runs.
 
-| Bench: figure | Limit | tt | ss_cold | ss_hot | ff_hot | Row |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| conv: gain_db, RF 5.000 GHz, IF 10 MHz | >= 5 dB | 9.39 | 11.53 | 9.04 | 6.73 | gain_5g met |
-| conv: gain_db at 1.71 V | >= 5 dB (own row) | | | | 6.34 | gain_5g_lv met |
-| conv: if_dev_db, IF 264 MHz against 10 MHz | <= 3 dB | 0.52 | 0.94 | 1.38 | 0.21 | if_264 met |
-| flat: gain at 3.1 / 3.5 / 4.0 / 4.5 / 5.0 GHz (dB) | - | 10.17 / 10.86 / 10.88 / 10.28 / 9.39 | | | | - |
-| flat: var_db | <= 2 dB (tt) | 1.49 | | | | flatness met |
-| mix: gain_db, RF 4.000 GHz, IF 10 MHz | >= 5 dB (tt) | 10.88 | 12.97 | 10.96 | 8.25 | mix_tt met |
-| mix: p_mw, supply power, LO on | <= 12 mW (tt) | 6.88 | 5.96 | 5.74 | 8.16 | power met |
-| mix: v_sd_src, I_pair source V_SD (V) | >= 0.2 V (own row, DR-4) | 0.376 | 0.328 | 0.378 | 0.455 | src_headroom met |
-| mix: v_tail, pair's common source (V) | >= 0.3 V (own row, DR-7) | 0.408 | 0.361 | 0.377 | 0.469 | tail_headroom met |
-| offset: vos_mv sigma, 30 samples, LO 4.0 / 3.1 / 5.0 GHz | <= 5 mV (tt) | 3.42 / 3.82 / 3.83 | | | | offset, offset_lo31, offset_lo50 met |
-| cmfb: pm_deg | >= 50 deg | 85.4 | 85.6 | 85.8 | 85.9; 84.9 fast-cold | cmfb_pm, cmfb_pm_fc met |
-| cmfb: ugb_mhz | - | 6.11 | 5.77 | 4.58 | 5.81; 8.12 fast-cold | - |
-| cmfb: vcs (V) | - | 0.630 | 0.438 | 0.627 | 0.843; 0.653 fast-cold | - |
-| cmfb: cm_err_mv | within 20 mV (own row, DR-3) | -0.33 | -2.20 | -0.01 | 2.07; -0.45 fast-cold | cmfb_cm met |
-| startup: t_start_us (supply current and IF common mode settled) | <= 1 us | 0.363 | 0.469 | 0.449 | 0.367 | startup met |
-| startup: i_final_ma | within 25% of 3.9 mA for a value | 3.82 | 3.49 | 3.36 | 4.32 | - |
-| noise: nf_dsb_db (estimate from .noise) | <= 12 dB (stretch) | 13.4 | 12.4 | 14.3 | 14.6 | nf_dsb missed (stretch, on pending) |
-| iso: lo_rf_db, differential | >= 40 dB (stretch) | 101.7 | 102.2 | 100.5 | 101.3 | lo_rf_iso met |
+| Gain, RF 4.000 GHz, IF 10 MHz (dB) | >= 5 at tt | 10.88 | 12.97 | 10.96 | 8.25 | extracted |
+| Gain, RF 5.000 GHz, IF 10 MHz (dB) | >= 5 | 9.39 | 11.53 | 9.04 | 6.73 (6.34 at 1.71 V) | extracted |
+| Gain variation, 3.1 to 5.0 GHz (dB) | <= 2 at tt | 1.49 | | | | extracted |
+| Gain at IF 264 MHz under IF 10 MHz (dB) | <= 3 | 0.52 | 0.94 | 1.38 | 0.21 | extracted |
+| IIP3 (dBm, available power of 100 ohm) | >= -10 | -6.93 | -6.64 | -5.77 | -6.77 | model |
+| Model gain at 4 GHz against transistors (dB) | <= 0.5 | 0.072 | 0.074 | 0.044 | 0.069 | model and extracted |
+| Offset sigma, 30 samples, LO 4.0 / 3.1 / 5.0 GHz (mV) | <= 5 at tt | 3.42 / 3.82 / 3.83 | | | | extracted |
+| CMFB phase margin (deg) | >= 50 | 85.4 | 85.6 | 85.8 | 85.9 (84.9 at -20 C) | extracted |
+| Start-up after a 10 ns supply step (us) | <= 1 | 0.363 | 0.469 | 0.449 | 0.367 | extracted |
+| Supply power, LO on (mW) | <= 12 at tt | 6.88 | 5.96 | 5.74 | 8.16 | extracted |
+| DSB noise figure, IF 10 MHz (dB) | <= 12, stretch | 11.0 | 9.7 | 12.2 | 12.7 | model, estimate from .noise |
+| LO-to-RF isolation at 5 GHz (dB) | >= 40, stretch | 101.7 | 102.2 | 100.5 | 101.3 | extracted |
 
-The drawn core's own row, core_cmfb_pm (the CMFB loop broken between the core's vcs_o and vcs),
-gives 85.4 to 85.9 deg at tt, ss_cold and ff_hot. The planted faults are caught: the start-up leg
-cut fails the startup row, and switch A2's drain strapped to ifp in the quad's script fails LVS.
-Before drawing, the schematic with estimated wire loads gave 10.17 / 12.28 / 7.54 dB at 5 GHz at
-tt / ss_cold / ff_hot and 7.15 dB at ff_hot and 1.71 V (doc/design-notes.md). The transistor
-two-tone IIP3 and the crossings are recorded in doc/records.md; the model and its rows are not
-built yet and stand on signoff/pending.
+The noise figure misses its stretch limit at ss_hot and ff_hot, which gates nothing and stands on
+signoff/pending. The transistor two-tone IIP3 (`make twotone`) reads -6.82, -6.55 and -7.04 dBm at
+tt, ss_cold and ff_hot, within 0.3 dB of the model. The planted faults are caught: the start-up
+leg cut, the IF loads drawn at twice their length (the model's IIP3 falls to -10.4 to -11.5 dBm),
+and a switch's drain strapped to the wrong IF node (LVS).
 
 ## Use
 
     make          # the benches at the typical corner, one at a time, and their results tables
     make layout   # the drawn core, build/layout/jolmix_core.gds (never committed)
-    make test     # what CI runs: measurement tests, the layout, every sign-off configuration, pending
-    make twotone CORNER=tt   # recorded runs outside CI: two-tone IIP3 at a corner,
-    make crossings           # each block's shortest bench at the crossings,
+    make test     # what CI runs: the tests, the layout, every sign-off configuration, pending
+
+Recorded runs outside CI, each into build/records:
+
+    make twotone CORNER=tt   # transistor two-tone IIP3 at one corner
+    make curves              # the flat bench at the four corners
+    make ramp                # a 100 us supply ramp at the four corners
+    make op                  # DC levels at the four corners
+    make crossings           # each block's shortest bench at the crossings
     make pairs               # each switch pair's DC current over mismatch (schematic)
+    make layout-png          # doc/jolmix_core_layout.png from the GDS
+    python3 tools/plots.py   # the datasheet's other plots, from build/signoff/jolmix and build/records
 
 `make test` builds the layout, then runs `signoff run` on signoff/jolmix_core.toml and
 signoff/jolmix.toml. This project needs the `signoff` command (the sign-off tool of this
 workplace) besides ngspice, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT;
-`.ci/run` installs the rest. Only a last line of SIGNOFF PASS is signed off: SIGNOFF OPEN means
-that every failure stands on signoff/pending with its reason, and this circuit is not signed off
-while it says so.
+`.ci/run` installs the rest. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that every failure stands on signoff/pending with its reason.
 
 ## Files
 
-- ip/: one block a file, hand-written SPICE subcircuits on the kit's devices, the reason for each
-  size beside the device; junction areas on every MOS. The blocks of the drawn core carry no
-  estimated wire loads (their wiring is extracted); the buffer and bias keep theirs (Cw_*).
+- ip/: one block a file, hand-written SPICE subcircuits on the kit's devices, with the reason for
+  each size beside the device and junction areas on every MOS. The blocks of the drawn core carry
+  no estimated wire loads (their wiring is extracted); the buffer and bias keep theirs (Cw_*).
 - layout/: the core's Magic script (jolmix_core.tcl), one script a block, build.tcl (run by
   `make layout`) and png_core.py.
-- benches/: plain ngspice decks, one per bench (mix, conv, flat, offset, cmfb, startup, iso, and
-  twotone and pairs for the recorded runs), drive.spice (the 50 ohm RF and LO sources and the
-  1 pF loads), measure.py (the DFT gain, flatness, start-up time, Tian loop gain, isolation and
-  two-tone intercept, run after a deck) and noise.py (the noise estimate, a command bench).
+- benches/: plain ngspice decks, one per bench, drive.spice (the 50 ohm RF and LO sources and the
+  1 pF loads), and measure.py (DFT gain, flatness, start-up time, Tian loop gain, isolation and
+  two-tone intercept, run after a deck).
+- model/: the Python model. jolmix_model.py is the command of the model and model_check benches;
+  gain.py, linearity.py, offset.py and noise.py hold each part's equations and block benches
+  (noise.py is also the noise bench); spice.py runs a block bench at signoff's corner.
 - signoff/: jolmix.toml (the mixer: cells, benches, own rows, faults; kind models),
   jolmix_core.toml (the drawn core; kind analog), jolmix.limits.toml (the locked limits, an equal
   copy), records/crossings.toml (the crossing corners, for `make crossings` only), pending (what
   is not met, with reasons).
-- tests/: tests of measure.py (test_measure.py), their inputs (cases/), planted faults (faults/).
-- tools/gmid.py: gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice sweeps (make gmid; the
-  tables are generated into build/gmid and not committed).
-- doc/: design-notes.md (each failure: cause and fix), design_review.rst (every review finding,
-  its severity, fix and the test that covers it), records.md (the recorded runs),
-  jolmix_core_layout.png.
+- tests/: tests of measure.py and of each part of the model, their inputs (cases/), and the
+  planted faults (faults/).
+- tools/gmid.py: gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice sweeps (`make gmid`; the
+  tables are generated into build/gmid and not committed). tools/plots.py: the datasheet's plots.
+- doc/: datasheet.md, design-notes.md (each failure: cause and fix), design_review.rst (every
+  review finding, its severity, fix and the test that covers it), records.md (the recorded runs),
+  and the plots, which tools/plots.py and layout/png_core.py generate.

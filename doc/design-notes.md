@@ -98,13 +98,14 @@ Each failure met while designing, with its cause and its fix. Figures come from 
 - Cause: the start-up's pull-down XMSN was gated by vbt, which that cell alone could hold up.
 - Fix: XMSN's gate on the core's own NMOS gate line ng.
 
-### Gain at 5 GHz under 5 dB at the crossing ff, 1.71 V, 85 C (open)
+### Gain at 5 GHz under 5 dB at the crossing ff, 1.71 V, 85 C
 - Seen: conv bench, one run outside CI during the bias rework (passives low): 4.81 dB.
 - Cause: I_pair follows the bias current, which the low resistor corner raises about 15% at the
   fast corners; the switches then commutate more softly with the fixed 600 mVpp LO, and the low
   supply leaves less of it. At the locked ff_hot corner (1.89 V) the margin is 0.13 dB.
-- Fix: not yet; it stands on signoff/pending. Lowering vref by 10% at ff_hot gave +0.25 dB in a
-  trial; a vref that does not follow the resistor corner is the next thing to try.
+- Fix: in the gain-floor step below (vref from the bias's V_GS cell, R_L 1.79 kohm). Lowering vref
+  by 10% at ff_hot had given +0.25 dB in a trial. The crossing now reads 6.34 dB on the extracted
+  core and is the own row gain_5g_lv.
 
 ## Gain floor (second step, schematic)
 
@@ -208,3 +209,64 @@ the extraction.
   load's tracks) against 35 fF estimated.
 - Fix: none needed for the rows: every one holds on the extracted core, gain_5g with 1.7 dB and
   gain_5g_lv with 1.3 dB of margin.
+
+## Model
+
+The model (model/jolmix_model.py with its parts gain.py, linearity.py, offset.py and noise.py)
+runs its own block benches at the corner it is given, on the extracted core. Its derivations are
+in the datasheet's section on the model. The figures below come from single-corner runs of the
+model's parts (`signoff sim`, extracted core) while they were built.
+
+### The IF node measured with the LO off read 945 ohm, not R_L
+- Seen: an AC run of the IF node with every switch at its balance point gave 945 ohm at tt; the
+  LO-on transient gave 1294 ohm. Composed with the LO-on commutation, the LO-off value put the
+  model's gain about 2.8 dB off.
+- Cause: at balance, sa is a virtual ground for the differential signal, so the switches' drain
+  resistance loads the IF node directly; with the LO on, the switch that conducts is degenerated
+  by sa.
+- Fix: Z_IF comes from test tones (40 to 500 MHz) injected into ifp/ifn during the LO-on run; the
+  LO-off figure is printed (r_if_off_ohm) and not used.
+
+### The fold division with the LO off was 0.7 dB low
+- Seen: the share of the transconductor's current that reaches the pair was 1.36 dB with the LO
+  off and 2.07 dB in the LO-on transient at tt (the tank is still inductive in the band, so C_f
+  carries circulating current and the share exceeds 1).
+- Cause: the pair's input admittance differs between the balance point and the time-averaged
+  LO-on state.
+- Fix: the pair's admittance (3.41 mS with 175 fF at tt) comes from the LO-on run; the tank's
+  admittance, which does not depend on the LO, comes from the AC run over the band.
+
+### The band's gains were off by up to 1.4 dB at 3.1 and 5.0 GHz
+- Cause: a commutation taken against the whole current through C_f counts the share that the
+  pair's source capacitance carries, which is never commutated and grows with frequency.
+- Fix: k_sw = k_comm * |G_on / (G_on + j w C_on)|, the switches' conductive share times their
+  commutation (0.585 at tt against the ideal 2/pi = 0.637). The model's band gains then lie
+  within 0.15 dB of the flat bench at tt.
+
+### No slip in a schematic block moved the model's IIP3 under -10 dBm
+- Seen (model at tt unless stated): the CTAT cell's feed at L=10 (vref 0.377 V) gave -7.85 dBm
+  (-8.49 at ff_hot); the vref device at W=100, -7.76; the tail's reference at half width, -7.49;
+  the vlo drop at ten times, -7.46.
+- Cause: I_pair = vref / R_L, R_L lies in the drawn core, vref is a weak-inversion V_GS that a
+  tenfold size error moves by only 80 to 110 mV, and the velocity-saturated transconductor gains
+  little gm from more tail current.
+- Fix: the model's planted fault draws and netlists the IF loads at twice their length
+  (tests/faults/load_length_doubled.patch): R_L doubles, I_pair halves, and the model gives
+  -11.4 dBm at tt with 15.8 dB of gain.
+
+### The old noise estimate overstated the switch side
+- Seen: at tt, holding every switch at its balance point gives the gate resistors a share of F
+  of 20.9 and the switches 5.0; weighted over the LO phase they are 3.2 and 1.6.
+- Cause: at balance every gate resistor's and switch's noise reaches the IF all the time; with
+  the LO on a pair passes it only during its transitions, and the gate resistors' noise, slow
+  behind R_g C_lo, survives only as its phase average.
+- Fix: model/noise.py averages 24 static phases over half an LO period (and the phase of exact
+  balance) on a bench of the quad's own switch devices, because the switch gates are AC-coupled
+  inside the extracted core and no static phase can be set through its ports. The noise bench now
+  runs it.
+
+### The switches' output resistance takes 2.8 dB of gain
+- Seen: with the LO on, the IF node's resistance is 1.29 kohm at tt against the loads' 1.79 kohm;
+  the switches' output resistance, about 4.6 kohm a side, lies in parallel with R_L.
+- Fix: none in this step. Every row holds; a longer switch or a cascode would raise it, at a cost
+  in the fold node's capacitance (RV-1).

@@ -10,11 +10,17 @@ capacitance, the chokes, buffer and bias as schematic).
 `make twotone CORNER=tt` (and ss_cold, ff_hot), 2026-12-25, on the extracted core (chokes, buffer
 and bias as schematic), the same bench and levels as below.
 
-| Corner | IIP3 at -35 dBm (dBm) | IIP3 at -30 dBm (dBm) | IM3 slope | Tone slope | iip3_dbm |
-|---|---|---|---|---|---|
-| tt | -6.82 | -6.81 | 2.98 | 0.98 | -6.82 |
-| ss_cold | -6.54 | -6.55 | 2.99 | 0.98 | -6.55 |
-| ff_hot | -7.05 | -7.02 | 2.97 | 0.98 | -7.04 |
+| Corner | IIP3 at -35 dBm (dBm) | IIP3 at -30 dBm (dBm) | IM3 slope | Tone slope | iip3_dbm | Model iip3_dbm | Model less two-tone (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | -6.82 | -6.81 | 2.98 | 0.98 | -6.82 | -6.93 | -0.11 |
+| ss_cold | -6.54 | -6.55 | 2.99 | 0.98 | -6.55 | -6.64 | -0.09 |
+| ff_hot | -7.05 | -7.02 | 2.97 | 0.98 | -7.04 | -6.77 | +0.27 |
+
+The model's figures come from the model bench of `signoff run signoff/jolmix.toml`, 2026-12-25,
+at the same corners on the same extracted core. Its cascade is built from separate block benches,
+so it does not see the transconductor's drain moving with the fold node's swing, nor its
+second-order products mixing again in the quad, which is the likely cause of the largest gap,
+0.27 dB at ff_hot; that cause was not simulated on its own.
 
 ## Supply ramp, extracted core
 
@@ -30,6 +36,29 @@ of 3.9 mA. The bias started at every corner, and the start-up leg carries no cur
 | ss_cold | 3.49 | 91.5 | 78.3 | under 1 fA |
 | ss_hot | 3.36 | 91.7 | 67.8 | under 1 fA |
 | ff_hot | 4.32 | 90.3 | 62.7 | under 1 fA |
+
+## Gain over the band at every corner, extracted core
+
+`make curves`, 2026-12-25, on the extracted core: the flat bench at the four locked corners (the
+flatness row itself runs at tt only). The figures are conversion gain in dB at IF 10 MHz.
+
+| Corner | 3.1 GHz | 3.5 GHz | 4.0 GHz | 4.5 GHz | 5.0 GHz | var_db |
+|---|---|---|---|---|---|---|
+| tt | 10.17 | 10.86 | 10.88 | 10.29 | 9.39 | 1.49 |
+| ss_cold | 12.40 | 13.00 | 12.97 | 12.38 | 11.53 | 1.47 |
+| ss_hot | 10.12 | 10.96 | 10.96 | 10.16 | 9.04 | 1.92 |
+| ff_hot | 7.45 | 8.18 | 8.25 | 7.65 | 6.73 | 1.52 |
+
+## DC levels, extracted core
+
+`make op`, 2026-12-25: the operating point with the LO and RF sources at 0 V.
+
+| Corner | Supply current (mA) | outp, outn (V) | ifp, ifn (V) | vref (V) | fp, fn (V) | vcm (V) | vlo (V) | vcs (V) | vbp (V) | vbt (V) | vbc (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.82 | 0.928 | 0.489 | 0.489 | 1.767 | 1.389 | 0.669 | 0.630 | 0.680 | 0.826 | 1.120 |
+| ss_cold | 3.49 | 1.125 | 0.533 | 0.535 | 1.679 | 1.396 | 0.452 | 0.438 | 0.513 | 0.849 | 1.133 |
+| ss_hot | 3.36 | 0.910 | 0.474 | 0.474 | 1.681 | 1.387 | 0.615 | 0.627 | 0.675 | 0.819 | 1.127 |
+| ff_hot | 4.32 | 0.730 | 0.444 | 0.442 | 1.854 | 1.387 | 0.915 | 0.843 | 0.861 | 0.808 | 1.117 |
 
 ## Crossings, extracted core
 
