@@ -52,7 +52,8 @@ The figures below come from `signoff run signoff/jolmix.toml` of 2026-12-25 (the
 the chokes, buffer and bias as schematic. signoff's own tables call such a run "on the
 schematic" because those three blocks are. Rows marked model come from the Python model
 (model/), whose parameters come from block benches run at the same corner on the same netlists.
-Both configurations end SIGNOFF PASS. doc/datasheet.md holds the full table, the plots and the
+Both configurations end SIGNOFF PASS, in the work tree and in .ci/run on a clean clone, with
+the same figures. doc/datasheet.md holds the full table, the plots and the
 recorded runs' figures; doc/records.md holds the recorded runs.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |

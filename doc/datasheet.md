@@ -67,7 +67,8 @@ Unless a row names a recorded run, every figure comes from `signoff run signoff/
 2026-12-25, the run that `make test` makes, on the extracted core: jolmix_core drawn by
 layout/jolmix_core.tcl with its capacitance extracted, the chokes, buffer and bias as schematic.
 signoff's own table calls such a run "on the schematic" because those three blocks are. Model
-figures come from the model bench in the same run. RF and LO come from 50 ohm sources (LO 600
+figures come from the model bench in the same run. .ci/run on a clean clone gave the same
+figures. RF and LO come from 50 ohm sources (LO 600
 mVpp differential, RF 5 mV peak differential), each output drives 1 pF, and gain is the
 differential IF at the outputs over the differential RF at the pins.
 
