@@ -14,7 +14,7 @@ all: sim
 BENCHES := mix conv flat cmfb startup iso noise model model_check
 
 sim:
-	@mkdir -p build; echo "Schematic at $(CORNER) (signoff sim, one bench at a time; logs in build/sim-BENCH.log)"; \
+	@mkdir -p build; echo "At $(CORNER), extracted core with the chokes, buffer and bias as schematic (signoff sim, one bench at a time; logs in build/sim-BENCH.log)"; \
 	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) > build/sim-$$bench.log 2>&1 || { cat build/sim-$$bench.log; exit 1; }; \
