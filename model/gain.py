@@ -213,7 +213,7 @@ def differential(name, node_p, node_n, amplitude, freq):
 
 
 def complex_column(data, name):
-    return data[name] + 1j * data[name + "_im"]
+    return spice.measured(spice.measure.complex_column, data, name)
 
 
 def fold_capacitance(corner):
@@ -292,10 +292,7 @@ def buffer(corner, dc):
 
 
 def dft(t, v, freq):
-    try:
-        return spice.measure.dft(t, v, freq, *WINDOW)
-    except spice.measure.MeasureError as error:
-        raise ModelError(str(error)) from None
+    return spice.measured(spice.measure.dft, t, v, freq, *WINDOW)
 
 
 def switching(corner, c_f, y_buf):
@@ -351,10 +348,7 @@ def transistor_gain_db(corner):
         ".save v(outp) v(outn) v(rfp) v(rfn)",
         control("run", "wrdata gain_mix.dat v(outp) v(outn) v(rfp) v(rfn)")])
     corner.run("gain_mix", corner.deck("whole mixer, RF 4.000 GHz", body))
-    try:
-        return spice.measure.gain_db(corner.load("gain_mix.dat"), F_RF, F_IF, *WINDOW, "gain_mix.dat")
-    except spice.measure.MeasureError as error:
-        raise ModelError(str(error)) from None
+    return spice.measured(spice.measure.gain_db, corner.load("gain_mix.dat"), F_RF, F_IF, *WINDOW, "gain_mix.dat")
 
 
 def figures(p):

@@ -175,6 +175,17 @@ def core_block(corner, rf="rfp rfn", lo="lop lon", fold="fp fn"):
 CONTROL = spice.CONTROL + "\n"
 
 
+def two_levels(stem, parameter, high, vectors, after_low=""):
+    """Control lines that run the deck at its first level, then at high, into STEM_low.dat and STEM_high.dat."""
+    return f"""{CONTROL}run
+{after_low}wrdata {stem}_low.dat {vectors}
+alterparam {parameter}={high}
+reset
+run
+wrdata {stem}_high.dat {vectors}
+.endc"""
+
+
 def input_deck(corner):
     """AC at 4 GHz: differential pin voltage over the 50 ohm sources' EMF, LO sources at zero."""
     body = f"""Vrfp rsp 0 dc 0 ac 1
@@ -229,14 +240,13 @@ Chn hn 0 10u
 .options reltol=1e-5
 .tran 5p 250n 0 10p
 .save v(rfp) v(rfn) i(vip) i(vin)
-{CONTROL}run
-wrdata gm_low.dat v(rfp) v(rfn) i(vip) i(vin)
-alterparam arf={GM_LEVELS[1]}
-reset
-run
-wrdata gm_high.dat v(rfp) v(rfn) i(vip) i(vin)
-.endc"""
+{two_levels("gm", "arf", GM_LEVELS[1], "v(rfp) v(rfn) i(vip) i(vin)")}"""
     return corner.deck("jolmix linearity: transconductor's third-order term", body)
+
+
+AFTER_LOW = """meas tran v_if_low avg v(ifp) from=200n to=300n
+echo "v_if = $&v_if_low"
+"""
 
 
 def quad_deck(corner):
@@ -258,15 +268,7 @@ In2 fn 0 dc 0 sin(0 {{iamp / 2}} {f2} 0 0 180)
 {core_block(corner)}
 .tran 2p 300n 0 10p
 .save v(ifp) v(ifn) v(outp) v(outn)
-{CONTROL}run
-meas tran v_if_low avg v(ifp) from=200n to=300n
-wrdata quad_low.dat v(ifp) v(ifn) v(outp) v(outn)
-echo "v_if = $&v_if_low"
-alterparam iamp={QUAD_LEVELS[1]}
-reset
-run
-wrdata quad_high.dat v(ifp) v(ifn) v(outp) v(outn)
-.endc"""
+{two_levels("quad", "iamp", QUAD_LEVELS[1], "v(ifp) v(ifn) v(outp) v(outn)", AFTER_LOW)}"""
     return corner.deck("jolmix linearity: quad's third-order term, LO on", body)
 
 
@@ -284,19 +286,14 @@ Vn2 xn mid dc 0 sin(0 {{aif / 2}} {F_IF[1]} 0 0 180)
 .options reltol=1e-5
 .tran 10p 200n 0 20p
 .save v(ifp) v(ifn) v(outp) v(outn)
-{CONTROL}run
-wrdata buf_low.dat v(ifp) v(ifn) v(outp) v(outn)
-alterparam aif={BUF_LEVELS[1]}
-reset
-run
-wrdata buf_high.dat v(ifp) v(ifn) v(outp) v(outn)
-.endc"""
+{two_levels("buf", "aif", BUF_LEVELS[1], "v(ifp) v(ifn) v(outp) v(outn)")}"""
     return corner.deck("jolmix linearity: followers' third-order term", body)
 
 
 def phasor(columns, name_p, name_n, freq, window, path):
     t = columns[next(iter(columns))]
-    wave = spice.measure.column(columns, name_p, path) - spice.measure.column(columns, name_n, path)
+    column = spice.measure.column
+    wave = spice.measured(column, columns, name_p, path) - spice.measured(column, columns, name_n, path)
     try:
         return spice.measure.dft(t, wave, freq, *window)
     except spice.measure.MeasureError as error:

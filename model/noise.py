@@ -240,10 +240,7 @@ def transient_deck(corner):
                      for k, (key, net) in enumerate(nets))
     ga1, ga2 = means[7], means[8]
     body = f"""{offset.TOP}{offset.drive(F_RF, 2.5e-3, F_LO_TRAN, 0.15)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{spice.CONTROL}
 save v(outp) v(outn) v(rsp) v(rsn) v(rfp) v(rfn) {' '.join(f'v({net})' for net in means)}
 tran 2p 300n 0 10p
 {meas}
@@ -255,28 +252,24 @@ wrdata noise_tran.dat v(outp) v(outn) v(rsp) v(rsn) v(rfp) v(rfn) v({ga1}) v({ga
 def balance_deck(corner):
     """LO sources at 0 V (every switch at balance): .noise and transfers at the pairs' sources and the output."""
     sa, sb = (corner.inner("xcore", "xquad", net) for net in ("sa", "sb"))
+    def transfer(source, key, k):
+        return f"""alter @{source}[acmag] = 1
+ac lin 1 {k * F_RF} {k * F_RF}
+let {key} = v({sa}) - v({sb})
+let {key}_re = real({key})
+let {key}_im = imag({key})
+echo "{key}{k}_re = $&{key}_re"
+echo "{key}{k}_im = $&{key}_im"
+alter @{source}[acmag] = 0"""
+
     rf = []
     for k in (1,) + HARMONICS:
         f = k * F_RF
         rf.append(f"""echo "section: sa{k}"
 noise v({sa},{sb}) vrfp lin 1 {f} {f} 1
 print all
-alter @vrfp[acmag] = 1
-ac lin 1 {f} {f}
-let hp = v({sa}) - v({sb})
-let hp_re = real(hp)
-let hp_im = imag(hp)
-echo "hp{k}_re = $&hp_re"
-echo "hp{k}_im = $&hp_im"
-alter @vrfp[acmag] = 0
-alter @vrfn[acmag] = 1
-ac lin 1 {f} {f}
-let hn = v({sa}) - v({sb})
-let hn_re = real(hn)
-let hn_im = imag(hn)
-echo "hn{k}_re = $&hn_re"
-echo "hn{k}_im = $&hn_im"
-alter @vrfn[acmag] = 0
+{transfer("vrfp", "hp", k)}
+{transfer("vrfn", "hn", k)}
 alter @vrfp[acmag] = 1""")
     body = f"""{offset.TOP}{offset.drive(F_RF, 0, F_RF, 0, noisy=False)}
 Iinjp 0 ifp dc 0 ac 0
@@ -406,13 +399,13 @@ def operating(corner):
     op = corner.run("noise_tran", transient_deck(corner), wanted=[f"mean_{name}" for name in names])
     columns = corner.load("noise_tran.dat")
     t = columns[next(iter(columns))]
-    try:
-        column = spice.measure.column
-        out = spice.measure.dft(t, column(columns, "v(outp)") - column(columns, "v(outn)"), F_IF, 200e-9, 300e-9)
-        emf = spice.measure.dft(t, column(columns, "v(rsp)") - column(columns, "v(rsn)"), F_RF, 200e-9, 300e-9)
-        pin = spice.measure.dft(t, column(columns, "v(rfp)") - column(columns, "v(rfn)"), F_RF, 200e-9, 300e-9)
-    except spice.measure.MeasureError as error:
-        raise spice.ModelError(str(error)) from None
+    def difference(first, second, freq):
+        wave = spice.measured(spice.measure.column, columns, first) - spice.measured(spice.measure.column, columns, second)
+        return spice.measured(spice.measure.dft, t, wave, freq, 200e-9, 300e-9)
+
+    out = difference("v(outp)", "v(outn)", F_IF)
+    emf = difference("v(rsp)", "v(rsn)", F_RF)
+    pin = difference("v(rfp)", "v(rfn)", F_RF)
     if abs(out) == 0 or abs(emf) == 0 or abs(pin) == 0:
         raise spice.ModelError("the gain transient has no signal")
     ga1, ga2 = (corner.inner("xcore", "xquad", net) for net in ("ga1", "ga2"))

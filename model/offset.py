@@ -226,11 +226,8 @@ wrdata offset_gates.dat v({ga1}) v({ga2})
 def lo_amplitude(columns, f_lo, t0, t1, first, second):
     """Peak amplitude (V) of first - second at the LO frequency over [t0, t1]."""
     t = columns[next(iter(columns))]
-    try:
-        wave = spice.measure.column(columns, first) - spice.measure.column(columns, second)
-        return abs(spice.measure.dft(t, wave, f_lo, t0, t1))
-    except spice.measure.MeasureError as error:
-        raise spice.ModelError(str(error)) from None
+    wave = spice.measured(spice.measure.column, columns, first) - spice.measured(spice.measure.column, columns, second)
+    return abs(spice.measured(spice.measure.dft, t, wave, f_lo, t0, t1))
 
 
 def measure(corner, f_lo=4e9):

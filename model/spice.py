@@ -26,6 +26,14 @@ class ModelError(Exception):
     """A block bench failed, or left out a value that the model needs."""
 
 
+def measured(function, *args):
+    """Calls one of benches/measure.py's functions; a MeasureError becomes a ModelError."""
+    try:
+        return function(*args)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
 class Corner:
     """The corner that signoff runs a command bench at, from its environment."""
 
@@ -77,10 +85,7 @@ class Corner:
 
     def load(self, name):
         """Columns of a wrdata file that a deck wrote in the corner's folder."""
-        try:
-            return measure.load(self.folder / name)
-        except measure.MeasureError as error:
-            raise ModelError(str(error)) from None
+        return measured(measure.load, self.folder / name)
 
 
 def parse(log):
