@@ -152,11 +152,17 @@ with their generator.
 
 ## Operation
 
+DC levels in this section come from `make op` and the headroom, loop and IF-node figures from
+the signoff run and the model bench named above, all with the extracted core. The reference
+current's split and its spread over temperature and corners are schematic figures of the bias
+block from its own runs while it was designed (doc/design-notes.md); the bias and buffer stay
+schematic in every run.
+
 ### Transconductor
 An NMOS pair (nfet_01v8, W=16 um, L=0.15 um, 1 mA each, gm/ID 6.6) on a cascoded 2 mA tail takes
 the RF through 2.07 pF MIM caps. 14.7 kohm res_high_po resistors bias the gates from vcm, which
 puts the input's high-pass corner near 5 MHz. The pair is crossed (the device on rfp drains to
-fn), so fp moves in phase with rfp. vcm is held between 1.386 and 1.396 V at the four corners,
+fn), so fp moves in phase with rfp. vcm is held between 1.387 and 1.396 V at the four corners,
 which leaves the tail's common source at 0.36 V or more.
 
 ### Fold nodes and chokes
