@@ -7,13 +7,13 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sim test unit layout layout-png signoff gmid twotone pairs crossings ramp curves op clean
+.PHONY: all sim test unit layout layout-png signoff gmid twotone pairs crossings ramp curves op losweep toggle clean
 
 all: sim
 
-BENCHES := mix conv flat cmfb startup iso noise model model_check
+BENCHES := mix conv flat cmfb startup off wake iso noise model model_check
 
-sim:
+sim: layout
 	@mkdir -p build; echo "At $(CORNER), extracted core with the chokes, buffer and bias as schematic (signoff sim, one bench at a time; logs in build/sim-BENCH.log)"; \
 	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
 	for bench in $(BENCHES); do \
@@ -46,23 +46,33 @@ test:
 
 CROSSINGS := ss_cold,ff_lv_hot,ss_lv_hot_plow,ff_lv_hot_phigh,ff_hot_phigh,ss_cold_plow,ff_cold
 
-twotone:
+twotone: layout
 	$(SIGNOFF) sim $(CONFIG) twotone --corner $(CORNER) --out build/records/twotone-$(CORNER)
 
 pairs:
 	$(SIGNOFF) sim $(CONFIG) pairs --corner tt --schematic --samples 30 --out build/records/pairs
 
-ramp:
+ramp: layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/ramp
 
-op:
+op: layout
 	$(SIGNOFF) sim $(CONFIG) op --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/op
 
-curves:
+curves: layout
 	$(SIGNOFF) sim $(CONFIG) flat --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/flat
 
-crossings:
+crossings: layout
 	$(SIGNOFF) sim signoff/records/crossings.toml mix conv cmfb startup --corner $(CROSSINGS) --out build/records/crossings
+
+# lo amplitude a side (V peak): 300 to 900 mVpp differential
+LO_LEVELS := 0.075,0.1,0.125,0.15,0.175,0.2,0.225
+
+losweep: layout
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at alo=$(LO_LEVELS) -j 4 --out build/records/losweep-tt
+	$(SIGNOFF) sim $(CONFIG) conv --corner ff_hot --at vdd=1.71 --at alo=$(LO_LEVELS) -j 4 --out build/records/losweep-ff_lv
+
+toggle: layout
+	$(SIGNOFF) sim $(CONFIG) toggle --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/toggle
 
 gmid:
 	$(PYTHON) tools/gmid.py --corner $(CORNER)

@@ -5,11 +5,11 @@ Rrfp rfp 0 50
 Rrfn rfn 0 50
 Rlop lop 0 50
 Rlon lon 0 50
-xbias vcm vbt vbc vbp vlo vref vdd 0 jolmix_bias
+xbias vcm vbt vbc vbp vlo vref vcs vdd enb vdd 0 jolmix_bias
 xlp vdd fp jolmix_choke
 xln vdd fn jolmix_choke
 xcore rfp rfn lop lon fp fn ifp ifn vcs vcs_o vcm vbt vbc vbp vlo vref vdd 0 jolmix_core
-xbuf ifp ifn outp outn vbp vdd 0 jolmix_buf
+xbuf ifp ifn outp outn vbp enb vdd 0 jolmix_buf
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 Vi vcs vcs_o dc 0 ac 1

@@ -119,6 +119,20 @@ def within_time(t, error, band):
     return float(t[outside[-1] + 1])
 
 
+def since(columns, t0, path="data"):
+    """The columns from t0 on, with t0 as the time origin; t0 must lie inside the run, before its end."""
+    names = list(columns)
+    t = columns[names[0]]
+    if not t[0] <= t0 < t[-1]:
+        raise MeasureError(f"{path}: t0 {t0:g} is not inside the run [{t[0]:g}, {t[-1]:g})")
+    keep = t >= t0
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"{path}: fewer than two samples from t0 {t0:g} on")
+    moved = {name: column[keep] for name, column in columns.items()}
+    moved[names[0]] = moved[names[0]] - t0
+    return moved
+
+
 def settle_time(t, i, share=0.05, tail=0.05):
     """Time after which i stays within share of its final value (mean of the last tail of the run)."""
     final = final_value(t, i, tail)
@@ -182,6 +196,7 @@ def main(argv=None):
     p = sub.add_parser("startup", help="t_start_us: the time after which the supply current stays within 5%% of its final value and the IF common mode within 20 mV of vref, only if the final current lies within 25%% of the design current; i_final_ma and t_cm_us")
     p.add_argument("file")
     p.add_argument("--i-design", type=float, required=True)
+    p.add_argument("--t0", type=float, help="time origin, such as en's rising edge: samples before it are left out and the times count from it (default: the run's own)")
     p = sub.add_parser("loop", help="CMFB loop gain by Tian's method from a voltage and a current injection run: ugb_mhz, and pm_deg only where abs(cm_err_mv) <= 20")
     p.add_argument("file1")
     p.add_argument("file2")
@@ -217,6 +232,8 @@ def main(argv=None):
             emit("if_dev_db", abs(g264 - g10))
         elif args.what == "startup":
             data = load(args.file)
+            if args.t0 is not None:
+                data = since(data, args.t0, args.file)
             t = data[next(iter(data))]
             isup = -column(data, "i(vsup)", args.file)
             common = (column(data, "ifp", args.file) + column(data, "ifn", args.file)) / 2

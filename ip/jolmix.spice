@@ -4,8 +4,8 @@
 .include jolmix_buf.spice
 .include jolmix_bias.spice
 
-.subckt jolmix rfp rfn lop lon outp outn vdd vss
-xbias vcm vbt vbc vbp vlo vref vdd vss jolmix_bias
+.subckt jolmix rfp rfn lop lon outp outn en vdd vss
+xbias vcm vbt vbc vbp vlo vref vcs en enb vdd vss jolmix_bias
 
 * fold chokes
 xlp vdd fp jolmix_choke
@@ -13,5 +13,5 @@ xln vdd fn jolmix_choke
 
 * cmfb loop closed here, so it can be broken on the drawn core
 xcore rfp rfn lop lon fp fn ifp ifn vcs vcs vcm vbt vbc vbp vlo vref vdd vss jolmix_core
-xbuf ifp ifn outp outn vbp vdd vss jolmix_buf
+xbuf ifp ifn outp outn vbp enb vdd vss jolmix_buf
 .ends jolmix

@@ -1,5 +1,5 @@
 * jolmix_bias
-.subckt jolmix_bias vcm vbt vbc vbp vlo vref vdd vss
+.subckt jolmix_bias vcm vbt vbc vbp vlo vref vcs en enb vdd vss
 
 * ptat core
 * weak inversion at 0.5 uA/um, so dVGS is n*U_T*ln(4)
@@ -16,7 +16,7 @@ XMP4 ng pc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58
 * minimum size: a few uA until the core conducts
 XMSU pc sx ng vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * off once vcm is up
-XMSP sx vcm vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP sx vcm sp vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper: holds pc at vdd against XMN2's leakage while the core is off
 XMSK pc vcm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate on ng, not vbt: a half-on ctat cell can feed vbt without the core
@@ -54,8 +54,10 @@ XRC vbc nc vss sky130_fd_pr__res_high_po W=0.69 L=62
 XNC nc nc vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vlo replica
-* 15.9 kohm: the pair sources' V_SD, 0.29 to 0.34 V
-XRLO vdd sr vss sky130_fd_pr__res_high_po W=0.69 L=32.7
+* off: cuts the path from vdd into XOLO; 0.2 kohm on, L=0.35 for its leakage at ff_hot
+XLOE sv enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 15.7 kohm with XLOE's 0.2: the pair sources' V_SD, 0.29 to 0.34 V
+XRLO sv sr vss sky130_fd_pr__res_high_po W=0.69 L=32.34
 * switch length at the switches' density, body at vdd
 XPLO vlo vlo sr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10.67 nf=2 ad=1.5471 as=3.0943 pd=11.25 ps=22.5
 XNLO vlo vbt vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -71,6 +73,28 @@ XRB vcm cm vss sky130_fd_pr__res_high_po W=0.69 L=25.6
 * the pair's length near its density
 XNCM cm cm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* power-down, en high = on
+* enb for the off switches here and in the buffer: minimum, 0.15 pF of gates in a few ns
+XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up leg off: XMSE cuts XMSP's source, so it cannot pull sx up against XMSD
+* minimum: in series with XMSP's L=1 it costs the leg little
+XMSE sp enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sx to vss: minimum, L=0.5 as the pull-downs below
+XMSD sx enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-ups on en and pull-downs on enb, minimum width: tens of uA against the lines' 10 to 20 uA
+* L=0.5 keeps their leakage off the lines while on
+XOPC pc en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOPCC pcc en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOBP vbp en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOCS vcs en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONG ng enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOBT vbt enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a: else XMC2 stays half on from pcc's pull-up into XRC2
+XOA a enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vlo to vss, so the switches are on at wake as at a supply step; minimum: 16 pF of gates in 0.5 us
+XOLO vlo enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * decoupling
 * 0.2 pF each: a supply step alone does not start the core
 XCPC pc vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -79,4 +103,6 @@ XCNG ng vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * estimated wire loads, 100 um of met2
 Cw_vbp vbp vss 20f
 Cw_vbt vbt vss 20f
+Cw_vcs vcs vss 20f
+Cw_enb enb vss 20f
 .ends jolmix_bias

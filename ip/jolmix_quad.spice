@@ -30,10 +30,18 @@ XCLB1B gB1 lon sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 XCLB2A gB2 lop sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 XCLB2B gB2 lop sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 
-* gate bias
-* 20 kohm: 50 times the gate's reactance at 3.1 GHz
-XRGA1 vlo gA1 vss sky130_fd_pr__res_high_po W=0.35 L=20
-XRGA2 vlo gA2 vss sky130_fd_pr__res_high_po W=0.35 L=20
-XRGB1 vlo gB1 vss sky130_fd_pr__res_high_po W=0.35 L=20
-XRGB2 vlo gB2 vss sky130_fd_pr__res_high_po W=0.35 L=20
+* gate bias, three segments in series a gate
+* 92 kohm: 12 times the lo cap's 7.7 kohm at the if, so the gate's noise power falls as 1/r
+XRGA1A gA1 gA1_1 vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGA1B gA1_1 gA1_2 vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGA1C gA1_2 vlo vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGA2A gA2 gA2_1 vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGA2B gA2_1 gA2_2 vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGA2C gA2_2 vlo vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGB1A gB1 gB1_1 vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGB1B gB1_1 gB1_2 vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGB1C gB1_2 vlo vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGB2A gB2 gB2_1 vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGB2B gB2_1 gB2_2 vss sky130_fd_pr__res_high_po W=0.35 L=30
+XRGB2C gB2_2 vlo vss sky130_fd_pr__res_high_po W=0.35 L=30
 .ends jolmix_quad

@@ -12,7 +12,8 @@ set cf_unit 22.6     ;# C_f MIM unit side (um)
 set cf_count 2       ;# C_f units in parallel
 set lo_unit 22.6     ;# LO cap unit side
 set lo_count 2
-set rg_l 20          ;# gate bias resistor length (res_high_po 0.35)
+set rg_l 30          ;# gate bias resistor segment length (res_high_po 0.35)
+set rg_seg 3         ;# segments in series a gate (odd: the last ends on vlo at the top)
 set s_metal 0.7      ;# share of an sa/sb stripe under metal1, from its via end
 
 namespace eval quad {}
@@ -163,18 +164,26 @@ proc quad::draw {} {
         set x [expr {$x + $wd + $gap}]
     }
 
-    # resistor block: the four resistor taps land on the gate tracks clear of the risers
+    # resistor block: each gate's rg_seg segments stand side by side, 1.2 apart, outward
+    # from their tap, the first segment, which lands on the gate track clear of the risers
+    if {$::rg_seg % 2 == 0} { error "jolmix_quad: rg_seg must be odd" }
+    set rp 1.2
     set rpos {}
     set xs 0.6
     while {[llength $rpos] < 2} {
         set ok 1
         foreach r $risers { if {abs($r - $xs) < 0.55} { set ok 0 } }
-        if {$ok && ([llength $rpos] == 0 || $xs >= [lindex $rpos 0] + 1.2)} { lappend rpos $xs }
-        set xs [expr {$xs + 0.05}]
+        if {$ok} {
+            lappend rpos $xs
+            set xs [expr {$xs + $::rg_seg * $rp}]
+        } else {
+            set xs [expr {$xs + 0.05}]
+        }
     }
     lassign $rpos r1 r2
     set rxs [list [expr {-$r2}] [expr {-$r1}] $r1 $r2]
-    set rbx [expr {$r2 + 0.175 + 1.0 + 0.6}]
+    set rout [expr {$r2 + ($::rg_seg - 1) * $rp}]
+    set rbx [expr {$rout + 0.175 + 1.0 + 0.6}]
 
     # x plan (centre 0); C_f sits under the row, cfg from the axis
     set cfg 2.5
@@ -375,19 +384,38 @@ proc quad::draw {} {
 
     # gate bias resistors with their substrate ring (vss)
     set rb0 [expr {$lb + 0.2}]
+    set rlast {}
     foreach g {gA1 gB2 gB1 gA2} rx $rxs {
-        set rr [place RG$g sky130_fd_pr__res_high_po_0p35 [expr {$rx - 0.175}] [expr {$rb0 + 1.6}] w 0.35 l $::rg_l guard 0]
-        lassign $rr rx0 ry0 rx1 ry1
-        set rtop $ry1
-        # bottom terminal down to its gate track
+        set sgn [expr {$rx < 0 ? -1 : 1}]
+        set xk {}
+        for {set k 0} {$k < $::rg_seg} {incr k} {
+            set x [expr {$rx + $sgn * $k * $rp}]
+            set rr [place RG${g}_$k sky130_fd_pr__res_high_po_0p35 [expr {$x - 0.175}] [expr {$rb0 + 1.6}] w 0.35 l $::rg_l guard 0]
+            lassign $rr rx0 ry0 rx1 ry1
+            set rtop $ry1
+            lappend xk $x
+        }
+        # tap: bottom terminal down to its gate track
         rect metal1 [expr {$rx-0.125}] $trk($g) [expr {$rx+0.125}] [expr {$ry0+0.5}]
         via1 $rx $trk($g)
         via2 $rx $trk($g)
+        # neighbours joined in metal1, at the top after the tap, then at the bottom, in turn
+        for {set k 0} {$k < $::rg_seg - 1} {incr k} {
+            set xa [lindex $xk $k]
+            set xb [lindex $xk [expr {$k + 1}]]
+            if {$k % 2 == 0} {
+                rect metal1 [expr {min($xa, $xb) - 0.125}] [expr {$rtop - 0.5}] [expr {max($xa, $xb) + 0.125}] [expr {$rtop - 0.03}]
+            } else {
+                rect metal1 [expr {min($xa, $xb) - 0.125}] [expr {$ry0 + 0.03}] [expr {max($xa, $xb) + 0.125}] [expr {$ry0 + 0.5}]
+            }
+        }
+        lappend rlast [lindex $xk end]
     }
     set rtt [expr {$rtop + 1.0 + 0.6}]
     ring psubdiff psubdiffcont [expr {-$rbx}] $rb0 $rbx $rtt {w e n}
-    # vlo across the top terminals
-    rect metal1 [expr {-$r2 - 0.125}] [expr {$rtop - 0.5}] [expr {$r2 + 0.125}] [expr {$rtop - 0.03}]
+    # vlo: a metal2 strap over the top terminals, down to each last segment
+    rect metal2 [expr {-$rout - 0.16}] [expr {$rtop - 0.43}] [expr {$rout + 0.16}] [expr {$rtop - 0.11}]
+    foreach x $rlast { via1 $x [expr {$rtop - 0.27}] }
 
     # channel: gate tracks (full row, out to their caps), vcs, ifp/ifn
     set rowl [expr {-$roww/2.0 - 0.3}]
@@ -427,7 +455,6 @@ proc quad::draw {} {
 
     # vlo up to the top channel, then to the left edge on metal3
     set vly [expr {$lt + 2.0}]
-    via1 -0.6 [expr {$rtop - 0.27}]
     rect metal2 -0.8 [expr {$rtop - 0.27}] -0.4 $vly
     via2 -0.6 $vly
     rect metal3 [expr {-$halfw}] [expr {$vly-0.3}] -0.4 [expr {$vly+0.3}]

@@ -153,16 +153,57 @@ def hierarchy(path):
     return words[1:-1] if len(words) > 1 else [words[0]]
 
 
-def quad_roles(devices):
+def subckt_ports(path, subckt):
+    """The port names of one subcircuit in a SPICE file, in lower case."""
+    for line in pathlib.Path(path).read_text().split("\n"):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
+            return {word.lower() for word in words[2:] if "=" not in word}
+    raise spice.ModelError(f"{path}: no subcircuit {subckt}")
+
+
+def quad_devices():
+    """The quad's instances and ports from ip/jolmix_quad.spice."""
+    path = spice.ROOT / "ip" / "jolmix_quad.spice"
+    return offset.instances(path, "jolmix_quad"), subckt_ports(path, "jolmix_quad")
+
+
+def gate_chains(devices, gates, ports=frozenset()):
+    """Each gate's bias resistor as a chain of resistors in series: gate -> (instance names from the gate
+    outward, the far end's node), empty for a gate without one. A joint is an inner node (no port, no
+    gate) that two resistor terminals and nothing else touch."""
+    touches = {}
+    for name, (nodes, model, _) in devices.items():
+        for i, node in enumerate(node.lower() for node in nodes):
+            touches.setdefault(node, []).append((name, "res" in model and i < 2))
+    chains = {}
+    for gate in sorted(gates):
+        names, node = [], gate
+        while True:
+            step = [name for name, terminal in touches.get(node, []) if terminal and name not in names]
+            if node != gate and (node in ports or node in gates or len(touches[node]) != 2 or len(step) != 1):
+                break
+            if len(step) > 1:
+                raise spice.ModelError(f"gate {gate}: {len(step)} bias resistors on it, not one")
+            if not step:
+                break
+            names.append(step[0])
+            node = next((n for n in (n.lower() for n in devices[step[0]][0][:2]) if n != node), node)
+        chains[gate] = (names, node)
+    return chains
+
+
+def quad_roles(devices, ports=frozenset()):
     """Role of each quad instance: switch, gate_res, rf (pair sources), or none (caps)."""
     gates = {nodes[1].lower() for nodes, model, _ in devices.values() if "fet" in model and nodes[1].lower().startswith("g")}
+    chained = {name for names, _ in gate_chains(devices, gates, ports).values() for name in names}
     roles = {}
     for name, (nodes, model, _) in devices.items():
         nodes = [node.lower() for node in nodes]
         if "fet" in model:
             roles[name] = "switch" if nodes[1] in gates else "rf"
         elif "res" in model:
-            roles[name] = "gate_res" if set(nodes) & gates else "rf"
+            roles[name] = "gate_res" if name in chained else "rf"
         else:
             roles[name] = "none"
     return roles, gates
@@ -171,9 +212,13 @@ def quad_roles(devices):
 def extracted_roles(netlist):
     """Role of each device of the extracted core, from the nets it touches."""
     roles = {}
-    for name, (nodes, model, _) in offset.instances(netlist, "jolmix_core").items():
+    devices = offset.instances(netlist, "jolmix_core")
+    switch_gates = {node.lower() for nodes, _, _ in devices.values() for node in nodes
+                    if re.fullmatch(r"xquad_g[ab][12]", node.lower())}
+    ports = subckt_ports(netlist, "jolmix_core")
+    chained = {name for names, _ in gate_chains(devices, switch_gates, ports).values() for name in names}
+    for name, (nodes, model, _) in devices.items():
         nodes = [node.lower() for node in nodes]
-        gates = [node for node in nodes if re.fullmatch(r"xquad_g[ab][12]", node)]
         if "fet" in model:
             gate = nodes[1]
             if re.fullmatch(r"xquad_g[ab][12]", gate):
@@ -183,7 +228,7 @@ def extracted_roles(netlist):
             else:
                 roles[name] = "if_core"
         elif "res" in model:
-            roles[name] = "gate_res" if gates else ("rf" if any(n.startswith("xgm_") for n in nodes) else "if_core")
+            roles[name] = "gate_res" if name in chained else ("rf" if any(n.startswith("xgm_") for n in nodes) else "if_core")
         else:
             roles[name] = "none"
     return roles
@@ -191,7 +236,7 @@ def extracted_roles(netlist):
 
 def classifier(corner):
     """A function from a noise generator's path in the mixer benches to its part."""
-    quad, _ = quad_roles(offset.instances(spice.ROOT / "ip" / "jolmix_quad.spice", "jolmix_quad"))
+    quad, _ = quad_roles(*quad_devices())
     core = extracted_roles(corner.netlist) if corner.extracted else {}
     blocks = {"xgm": "rf", "xload": "if_core"}
 
@@ -322,15 +367,16 @@ def phase_deck(corner, op, phases=PHASES):
     """The quad on its schematic devices (ip/jolmix_quad.spice), gates held at vlo +- A_LO/2 cos(phase)
     through their own resistors, pair sources at the mixer's vcs, drains held at the IF's DC, sa driven
     at IF for the steering; each phase: .op, .noise of the drains' differential current, .ac."""
-    devices = offset.instances(spice.ROOT / "ip" / "jolmix_quad.spice", "jolmix_quad")
-    roles, gates = quad_roles(devices)
+    devices, ports = quad_devices()
+    roles, gates = quad_roles(devices, ports)
     signs = gate_signs(devices, gates)
+    far = {names[-1]: (gate, end) for gate, (names, end) in gate_chains(devices, gates, ports).items() if names}
     lines = []
     for name, (nodes, model, params) in devices.items():
         nodes = [node.lower() for node in nodes]
-        if roles[name] == "gate_res":
-            gate = (set(nodes) & gates).pop()
-            nodes = [f"b_{gate}" if node == "vlo" else node for node in nodes]
+        if name in far:
+            gate, end = far[name]
+            nodes = [f"b_{gate}" if node == end else node for node in nodes]
         size = " ".join(f"{key}={value:g}" for key, value in params.items())
         lines.append(f"{name} {' '.join(nodes)} {model} {size}")
     sources = "\n".join(f"Vb_{gate} b_{gate} 0 dc {op['mean_' + gate]} ac 0" for gate in sorted(gates))
@@ -453,11 +499,10 @@ def measure(corner):
 
 
 def gate_resistors():
-    """The gate resistor's instance name of each switch gate of the quad."""
-    devices = offset.instances(spice.ROOT / "ip" / "jolmix_quad.spice", "jolmix_quad")
-    roles, gates = quad_roles(devices)
-    return {(set(node.lower() for node in devices[name][0]) & gates).pop(): name
-            for name in devices if roles[name] == "gate_res"}
+    """The instance names of the gate resistor (its segments in series) of each switch gate of the quad."""
+    devices, ports = quad_devices()
+    _, gates = quad_roles(devices, ports)
+    return {gate: set(names) for gate, (names, _) in gate_chains(devices, gates, ports).items()}
 
 
 def gate_resistor_noise(gate_h, gate_noise, resistors):
@@ -465,7 +510,7 @@ def gate_resistor_noise(gate_h, gate_noise, resistors):
     total = 0.0
     for gate, transfers in gate_h.items():
         strongest = int(np.argmax(np.abs(transfers)))
-        own = sum(value for path, value in gate_noise[strongest].items() if hierarchy(path)[0] == resistors[gate])
+        own = sum(value for path, value in gate_noise[strongest].items() if hierarchy(path)[0] in resistors.get(gate, ()))
         if abs(transfers[strongest]) == 0 or own <= 0:
             raise spice.ModelError(f"no transfer or no noise from the resistor of gate {gate}")
         total += slow_noise(transfers, own / abs(transfers[strongest]) ** 2)

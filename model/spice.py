@@ -10,9 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 SUPPLY = "Vsup vdd 0 {vdd}"
-BIAS = "xbias vcm vbt vbc vbp vlo vref vdd 0 jolmix_bias"
+BIAS = "xbias vcm vbt vbc vbp vlo vref vcs vdd enb vdd 0 jolmix_bias"
 CHOKES = "xlp vdd fp jolmix_choke\nxln vdd fn jolmix_choke"
-BUFFER = "xbuf ifp ifn outp outn vbp vdd 0 jolmix_buf\nCloadp outp 0 1p\nCloadn outn 0 1p"
+BUFFER = "xbuf ifp ifn outp outn vbp enb vdd 0 jolmix_buf\nCloadp outp 0 1p\nCloadn outn 0 1p"
 CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames"
 FAILED = re.compile(r"(?mi)^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix")
 

@@ -137,6 +137,39 @@ def test_startup_refuses_a_common_mode_that_never_settles(tmp_path):
     assert measure.main(["startup", str(tmp_path / "s.dat"), "--i-design", "3.9e-3"]) == 2
 
 
+def woken_bias(t, t0):
+    """Off (1 nA, IF nodes and vref at 0) until en rises at t0, then the live bias above from t0."""
+    after = np.clip(t - t0, 0, None)
+    on = t >= t0
+    waves = settled_common_mode(after)
+    waves = {name: np.where(on, wave, 0.0) for name, wave in waves.items()}
+    return {"i(vsup)": np.where(on, -3.8e-3 * (1 - np.exp(-after / 100e-9)), -1e-9), **waves}
+
+
+def test_startup_counts_from_t0(tmp_path, capsys):
+    # en rises at 1 us: 0.299 us from t0, where the run's own origin would give 1.299 us
+    t = np.linspace(0, 3e-6, 30001)
+    write_wave(tmp_path / "w.dat", t, **woken_bias(t, 1e-6))
+    assert measure.main(["startup", str(tmp_path / "w.dat"), "--i-design", "3.9e-3", "--t0", "1e-6"]) == 0
+    out = capsys.readouterr().out
+    assert "t_start_us = 0.299" in out and "i_final_ma = 3.8" in out
+
+
+def test_startup_refuses_a_t0_outside_the_run_and_garbled_or_missing_input(tmp_path):
+    t = np.linspace(0, 3e-6, 3001)
+    write_wave(tmp_path / "w.dat", t, **woken_bias(t, 1e-6))
+    for t0 in ("3e-6", "4e-6", "-1e-6"):
+        assert measure.main(["startup", str(tmp_path / "w.dat"), "--i-design", "3.9e-3", f"--t0={t0}"]) == 2
+    # a garbled sample before t0 still fails the file: nothing is read past silently
+    lines = (tmp_path / "w.dat").read_text().split("\n")
+    lines[10] = lines[10].replace(lines[10].split()[1], "nan?")
+    (tmp_path / "g.dat").write_text("\n".join(lines))
+    assert measure.main(["startup", str(tmp_path / "g.dat"), "--i-design", "3.9e-3", "--t0", "1e-6"]) == 2
+    assert measure.main(["startup", str(tmp_path / "none.dat"), "--i-design", "3.9e-3", "--t0", "1e-6"]) == 2
+    with pytest.raises(SystemExit):
+        measure.main(["startup", str(tmp_path / "w.dat"), "--i-design", "3.9e-3", "--t0", "1 us"])
+
+
 def test_missing_and_garbled_input_fail(tmp_path):
     assert measure.main(["gain", str(tmp_path / "none.dat"), "--rf", "4e9", "--if", "1e7", "--window", "2e-7", "3e-7"]) == 2
     assert measure.main(["gain", str(CASES / "garbled.dat"), "--rf", "4e9", "--if", "1e7", "--window", "2e-7", "3e-7"]) == 2

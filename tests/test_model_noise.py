@@ -1,7 +1,9 @@
 import math
 import pathlib
+import re
 import subprocess
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -147,17 +149,21 @@ def test_hierarchy():
 
 
 def test_quad_roles_from_the_ip_file():
-    devices = noise.offset.instances(spice.ROOT / "ip" / "jolmix_quad.spice", "jolmix_quad")
-    roles, gates = noise.quad_roles(devices)
+    devices, ports = noise.quad_devices()
+    assert ports == {"fp", "fn", "lop", "lon", "ifp", "ifn", "vcs", "vlo", "vdd", "vss"}
+    roles, gates = noise.quad_roles(devices, ports)
     assert gates == {"ga1", "ga2", "gb1", "gb2"}
     assert sorted(name for name, role in roles.items() if role == "switch") == ["xsa1", "xsa2", "xsb1", "xsb2"]
-    assert sorted(name for name, role in roles.items() if role == "gate_res") == ["xrga1", "xrga2", "xrgb1", "xrgb2"]
+    assert sorted(name for name, role in roles.items() if role == "gate_res") == [
+        f"xrg{gate}{seg}" for gate in ("a1", "a2", "b1", "b2") for seg in "abc"]
     assert roles["xmsa"] == "rf"
     assert noise.gate_signs(devices, gates) == {"ga1": 1, "ga2": -1, "gb1": -1, "gb2": 1}
 
 
 EXTRACTED = """.subckt jolmix_core rfp rfn lop lon fp fn ifp ifn vcs vcs_o vcm vbt vbc vbp vlo vref vdd vss
-X3 vlo xquad_ga1 vss sky130_fd_pr__res_high_po_0p35 l=20
+X3 net_7 xquad_ga1 vss sky130_fd_pr__res_high_po_0p35 l=30
+X4 net_7 net_8 vss sky130_fd_pr__res_high_po_0p35 l=30
+X5 vlo net_8 vss sky130_fd_pr__res_high_po_0p35 l=30
 X6 xquad_sa xquad_ga2 ifn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15
 X41 xquad_sa vcs vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25
 X28 fn xgm_gp xgm_vt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
@@ -169,11 +175,46 @@ X0 vdd xload_z xload_z vdd sky130_fd_pr__pfet_01v8 w=10 l=1
 """
 
 
+def test_gate_resistors_in_series():
+    devices = {
+        "xr1": (["ga1", "m1", "vss"], "sky130_fd_pr__res_high_po", {}),
+        "xr2": (["m2", "m1", "vss"], "sky130_fd_pr__res_high_po", {}),
+        "xr3": (["m2", "vlo", "vss"], "sky130_fd_pr__res_high_po", {}),
+        "xr4": (["vlo", "gb1", "vss"], "sky130_fd_pr__res_high_po", {}),
+        "xs1": (["sa", "ga1", "ifp", "vdd"], "sky130_fd_pr__pfet_01v8", {}),
+        "xs2": (["sb", "gb1", "ifp", "vdd"], "sky130_fd_pr__pfet_01v8", {}),
+        "xr5": (["sa", "tap", "vss"], "sky130_fd_pr__res_high_po", {}),
+    }
+    ports = {"vlo", "vss", "vdd", "ifp"}
+    assert noise.gate_chains(devices, {"ga1", "gb1"}, ports) == {"ga1": (["xr1", "xr2", "xr3"], "vlo"), "gb1": (["xr4"], "vlo")}
+    roles, _ = noise.quad_roles(devices, ports)
+    assert [roles[name] for name in ("xr1", "xr2", "xr3", "xr4", "xr5")] == ["gate_res"] * 4 + ["rf"]
+    devices["xr6"] = (["ga1", "vlo", "vss"], "sky130_fd_pr__res_high_po", {})
+    with pytest.raises(spice.ModelError):
+        noise.gate_chains(devices, {"ga1"}, ports)
+
+
+def test_gate_resistors_of_the_ip_file():
+    resistors = noise.gate_resistors()
+    assert resistors["ga1"] == {"xrga1a", "xrga1b", "xrga1c"}
+    assert sorted(resistors) == ["ga1", "ga2", "gb1", "gb2"]
+
+
+def test_the_phase_bench_biases_each_chain_at_its_far_end():
+    op = {f"mean_{g}": 1.0 for g in ("ga1", "ga2", "gb1", "gb2")}
+    op.update(mean_fp=1.8, mean_fn=1.8, mean_vcs=1.0, mean_ifp=0.5, mean_ifn=0.5, vlo_gate=1.0, a_lo=0.3)
+    deck, gates = noise.phase_deck(types.SimpleNamespace(header="header.spice"), op, phases=1)
+    assert gates == ["ga1", "ga2", "gb1", "gb2"]
+    assert re.search(r"(?m)^xrga1c ga1_2 b_ga1 vss ", deck)
+    assert re.search(r"(?m)^xrga1a ga1 ga1_1 vss ", deck)
+    assert not re.search(r"(?m)^xrg.* vlo ", deck)
+
+
 def test_extracted_roles(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(EXTRACTED)
     roles = noise.extracted_roles(path)
-    assert roles == {"x3": "gate_res", "x6": "switch", "x41": "rf", "x28": "rf", "x1": "if_core",
+    assert roles == {"x3": "gate_res", "x4": "gate_res", "x5": "gate_res", "x6": "switch", "x41": "rf", "x28": "rf", "x1": "if_core",
                      "x2": "if_core", "x9": "rf", "x0": "if_core"}
 
 

@@ -166,10 +166,30 @@ def startup(run, records, out):
     save(fig, out / "startup.png")
 
 
+def lo_level(records, out):
+    fig, axis = figure()
+    for sweep, label, colour in (("losweep-tt", "tt", COLOURS["tt"]), ("losweep-ff_lv", "ff_hot at 1.71 V", COLOURS["ff_hot"])):
+        points = []
+        for folder in (records / sweep / "spec" / "conv").iterdir():
+            level = re.search(r"alo_([0-9.]+)", folder.name)
+            if level is None:
+                raise SystemExit(f"plots: no LO level in {folder}")
+            points.append((4e3 * float(level.group(1)), printed(folder / "post.log")["gain_db"]))
+        if len(points) < 2:
+            raise SystemExit(f"plots: no LO sweep in {records / sweep}")
+        points.sort()
+        axis.plot(*zip(*points), "o-", color=colour, lw=1, label=f"{label}, extracted")
+    axis.axhline(5, color="k", lw=0.8, ls="--")
+    axis.set_xlabel("LO level (mVpp differential), RF 5.0 GHz, IF 10 MHz")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.legend(fontsize=7)
+    save(fig, out / "gain_lo.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/jolmix", help="a signoff run of signoff/jolmix.toml")
-    parser.add_argument("--records", default="build/records", help="the recorded runs (make twotone, ramp, curves)")
+    parser.add_argument("--records", default="build/records", help="the recorded runs (make twotone, ramp, curves, losweep)")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     run, records, out = pathlib.Path(args.run), pathlib.Path(args.records), pathlib.Path(args.out)
@@ -180,6 +200,7 @@ def main():
         offset(run, out)
         cmfb(run, out)
         startup(run, records, out)
+        lo_level(records, out)
     except (OSError, KeyError, measure.MeasureError) as error:
         print(f"plots: {error!r}", file=sys.stderr)
         return 1

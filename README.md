@@ -32,14 +32,14 @@ The core (transconductor, quad, load with CMFB) is drawn by a script and signed 
 
 | Block | File | Ports |
 |---|---|---|
-| top | ip/jolmix.spice | rfp rfn lop lon outp outn vdd vss |
+| top | ip/jolmix.spice | rfp rfn lop lon outp outn en vdd vss |
 | core (drawn: layout/jolmix_core.tcl) | ip/jolmix_core.spice | rfp rfn lop lon fp fn ifp ifn vcs vcs_o vcm vbt vbc vbp vlo vref vdd vss |
 | transconductor | ip/jolmix_gm.spice, layout/jolmix_gm.tcl | rfp rfn fp fn vcm vbt vbc vss |
 | choke (coil model) | ip/jolmix_choke.spice | a b |
 | switching quad | ip/jolmix_quad.spice, layout/jolmix_quad.tcl | fp fn lop lon ifp ifn vcs vlo vdd vss |
 | IF load and CMFB | ip/jolmix_load.spice, layout/jolmix_load.tcl | ifp ifn vcs_o vref vbp vdd vss |
-| buffer | ip/jolmix_buf.spice | ifp ifn outp outn vbp vdd vss |
-| bias | ip/jolmix_bias.spice | vcm vbt vbc vbp vlo vref vdd vss |
+| buffer | ip/jolmix_buf.spice | ifp ifn outp outn vbp enb vdd vss |
+| bias | ip/jolmix_bias.spice | vcm vbt vbc vbp vlo vref vcs en enb vdd vss |
 
 The drawn core is 140 x 243 um (34,400 um2): transconductor at the bottom, the quad with C_f
 under its common-centroid switch row in the middle, the loads and CMFB on top
@@ -67,6 +67,8 @@ recorded runs' figures; doc/records.md holds the recorded runs.
 | Offset sigma, 30 samples, LO 4.0 / 3.1 / 5.0 GHz (mV) | <= 5 at tt | 3.42 / 3.82 / 3.83 | | | | extracted |
 | CMFB phase margin (deg) | >= 50 | 85.4 | 85.6 | 85.8 | 85.9 (84.9 at -20 C) | extracted |
 | Start-up after a 10 ns supply step (us) | <= 1 | 0.363 | 0.469 | 0.449 | 0.367 | extracted |
+| Supply current with en low (uA) | <= 1 | 0.011 | 0.012 | 0.013 | 0.142 | extracted, signoff sim |
+| Start-up from en's rising edge (us) | <= 1 | 0.370 | 0.458 | 0.458 | 0.385 | extracted, signoff sim |
 | Supply power, LO on (mW) | <= 12 at tt | 6.88 | 5.96 | 5.74 | 8.16 | extracted |
 | DSB noise figure, IF 10 MHz (dB) | <= 12, stretch | 11.0 | 9.7 | 12.2 | 12.7 | model, estimate from .noise |
 | LO-to-RF isolation at 5 GHz (dB) | >= 40, stretch | 101.7 | 102.2 | 100.5 | 101.3 | extracted |
@@ -75,7 +77,10 @@ The noise figure misses its stretch limit at ss_hot and ff_hot, which gates noth
 signoff/pending. The transistor two-tone IIP3 (`make twotone`) reads -6.82, -6.55 and -7.04 dBm at
 tt, ss_cold and ff_hot, within 0.3 dB of the model. The planted faults are caught: the start-up
 leg cut, the IF loads drawn at twice their length (the model's IIP3 falls to -10.4 to -11.5 dBm),
-and a switch's drain strapped to the wrong IF node (LVS).
+and a switch's drain strapped to the wrong IF node (LVS). The two power-down rows (pin en, high =
+on) come from one-bench `signoff sim` runs of the off and wake benches on the extracted core, not
+from the dated full run; the fault that removes the start-up leg's series switch puts the off
+current at 2.39, 1.51 and 5.47 uA at tt, ss_hot and ff_hot (0.19 uA at ss_cold).
 
 ## Use
 

@@ -30,15 +30,16 @@ models outside it, and the buffer and bias are schematic.
 
 ## Pins
 
-The subcircuit is `jolmix rfp rfn lop lon outp outn vdd vss` (ip/jolmix.spice). DC levels come
+The subcircuit is `jolmix rfp rfn lop lon outp outn en vdd vss` (ip/jolmix.spice). DC levels come
 from `make op` (the op bench, 2026-12-25, extracted core, LO and RF sources at 0 V).
 
 | Pin | Type | DC level | Function |
 |---|---|---|---|
 | rfp, rfn | analog in | none: each pin sees only a 2.07 pF MIM cap to a gate | RF input from a 100 ohm differential source |
 | lop, lon | analog in | none: each pin sees two 2.07 pF MIM caps to switch gates | LO input, 600 mVpp differential from 50 ohm a side |
-| outp, outn | analog out | 0.93 V at tt; 1.13 V at ss_cold, 0.91 V at ss_hot, 0.73 V at ff_hot | IF output, differential, into 1 pF each |
-| vdd | supply | 1.71 to 1.89 V | 3.82 mA at tt with the LO off |
+| outp, outn | analog out | 0.93 V at tt; 1.13 V at ss_cold, 0.91 V at ss_hot, 0.73 V at ff_hot; with en low, vss (under 0.1 mV at every corner, off bench) | IF output, differential, into 1 pF each; with en low each is pulled to vss by a minimum NMOS |
+| en | digital in, CMOS at vdd | high (vdd) = on, low (vss) = off | power-down; gates only, no DC path: 5.5 to 6.6 fF of switched charge over the corners (6.0 fF at tt, off bench); tie to vdd to keep the mixer on |
+| vdd | supply | 1.71 to 1.89 V | 3.82 mA at tt with the LO off; with en low 0.011 uA at tt, 0.142 uA at ff_hot (off bench) |
 | vss | ground | 0 V | substrate and every return |
 
 Inner nodes at tt (ss_cold, ss_hot, ff_hot): fold nodes 1.77 V (1.68, 1.68, 1.85), IF nodes
@@ -92,6 +93,8 @@ differential IF at the outputs over the differential RF at the pins.
 | CMFB unity gain | | - | 6.1 | 5.8 | 4.6 | 5.8 (8.1 at -20 C) | extracted (MHz) |
 | IF common mode less vref | operating point (own row cmfb_cm) | within 20 mV | -0.3 | -2.2 | 0.0 | 2.1 | extracted (mV) |
 | Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.363 | 0.469 | 0.449 | 0.367 | extracted |
+| Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off; `signoff sim`) | <= 1 uA | 0.011 | 0.012 | 0.013 | 0.142 | extracted (uA) |
+| Start-up from en | en rises from a settled off state, counted from its edge, same test as startup (wake; `signoff sim`) | <= 1 us | 0.370 | 0.458 | 0.458 | 0.385 | extracted |
 | Start-up on a 100 us ramp | supply current and IF common mode settled, from the ramp's start (`make ramp`) | - | 90.7 | 91.5 | 91.7 | 90.3 | extracted (us) |
 | Supply power | LO on, mean over 200 to 300 ns (mix) | <= 12 mW at tt | 6.88 | 5.96 | 5.74 | 8.16 | extracted |
 | DSB noise figure | IF 10 MHz, estimate from .noise (noise) | <= 12 dB, stretch | 11.0 | 9.7 | 12.2 | 12.7 | model |
@@ -109,7 +112,9 @@ The drawn core's own configuration, signoff/jolmix_core.toml, ends SIGNOFF PASS:
 in KLayout and Magic, LVS matched, and core_cmfb_pm 85.4 to 85.9 deg at tt, ss_cold and ff_hot.
 The planted faults are caught: the start-up leg cut fails the startup row at every corner, the
 loads drawn at twice their length put the model's IIP3 at -10.4 to -11.5 dBm, and a switch's drain
-strapped to the wrong IF node fails LVS.
+strapped to the wrong IF node fails LVS. The start-up leg's series switch removed puts the off
+current at 2.39 uA at tt, 1.51 at ss_hot and 5.47 at ff_hot (0.19 at ss_cold), which fails the
+off_current row (off bench with the patch applied to a copy, `signoff sim`).
 
 ### Model against transistors
 
@@ -178,10 +183,10 @@ PMOS current source (I_pair, 0.27 mA at tt) on its common source, so the switch 
 apart from the transconductor's, and a switch's threshold error moves its switching instants,
 not its pair's DC current. The switches (pfet_01v8, W=80 um, L=0.15 um) are never lvt, for
 matching, and their area is capped by the fold node's capacitance budget. The LO reaches each gate
-through 2.07 pF into about 100 fF of gate, and 20 kohm res_high_po resistors bias the gates from
-vlo. vlo comes from a replica in the bias: the supply, a 0.29 to 0.34 V drop across a res_high_po,
-and a diode-connected switch at the switches' current density, so the pair sources keep their
-V_SD over the corners.
+through 2.07 pF into about 100 fF of gate, and 92 kohm res_high_po resistors (three 30 um
+segments in series a gate) bias the gates from vlo. vlo comes from a replica in the bias: the
+supply, a 0.29 to 0.34 V drop across a res_high_po, and a diode-connected switch at the switches'
+current density, so the pair sources keep their V_SD over the corners.
 
 ### IF load and common-mode feedback
 Each IF node has a 1.79 kohm res_high_po load to vss (two parallel strings of two 5.73 um
@@ -221,13 +226,28 @@ lower at fast and hot ones (0.44 to 0.53 V), so I_pair = vref / R_L moves less t
 | vbt | NMOS diode at 10 uA/um, 20 uA | 0.83 V |
 | vbc | a 10 uA/um NMOS diode under 10 uA x 29.8 kohm (0.29 V), so the tail's sink keeps 0.22 V or more | 1.12 V |
 | vref | the CTAT cell's V_GS | 0.49 V |
-| vlo | the supply less 20 uA x 15.9 kohm and a switch replica's V_SG | 0.67 V |
+| vlo | the supply less 20 uA x 15.9 kohm (15.7 kohm and the off switch XLOE's 0.2 kohm) and a switch replica's V_SG | 0.67 V |
 | vcm | 0.72 of a pair replica's V_GS, 0.28 of the supply and a constant injection | 1.39 V |
 
 A start-up leg injects a few uA into the beta multiplier while vcm is low, and is off (its gate
 held at vss) once the core runs. A keeper holds the PMOS gate line at vdd against leakage while
 the core is off, and 0.2 pF decoupling on each gate line keeps a supply step from starting the
 core by itself, so the start-up leg is needed, and the planted fault that cuts it is caught.
+
+### Power-down
+en (high = on) drives a minimum inverter in the bias for enb. With en low, PMOS pull-ups (gate
+en) hold pc, pcc, vbp and vcs at vdd, so the beta multiplier's PMOS line, the CTAT cell's and
+the lvt mirrors' line, the buffer and CMFB sources and the pair sources are off. NMOS pull-downs
+(gate enb) hold ng, vbt (the tail and the vlo replica's sink), the CTAT cell's node a (else its
+follower stays half on from pcc's pull-up into the 85 kohm) and vlo at vss; a series PMOS cuts
+the vlo replica's path from vdd, so vlo's pull-down draws nothing and the switches are on at wake,
+as after a supply step. The start-up leg is held off by a series PMOS in its source and a
+pull-down on its gate line sx, because vcm falls to about 0.4 V with the core off and would turn
+its PMOS on. In the buffer a minimum NMOS pulls each output to vss. vbc, vref and vcm are not
+driven: vbc and vref fall through their own loads, and vcm, left near 0.4 to 0.5 V, keeps the
+keeper on. With en high the off switches are off: gain in mix and conv at tt and ff_hot moves by
+1.3 mdB or less, vlo and vcs in the op bench by 0.25 mV or less at tt, ss_cold and ff_hot, and the
+CMFB's margin at tt by under 0.1 degree (`signoff sim` before and after).
 
 ## Model
 
@@ -308,12 +328,12 @@ reads 0 dB).
 | F_rf | the transconductor, chokes and pair sources at sa/sb over the source's own noise there, .noise at 4 GHz with the LO off (noise_balance) |
 | F_harmonics | the same at 3 and 5 times the LO, weighted by the steering's Fourier coefficients (c_k / c_1)^2 |
 | F_switch, F_lo | the switches' channel noise and the LO source's, averaged over 24 static LO phases (white noise: the mean of the static-phase densities) |
-| F_gate | the 20 kohm gate resistors, slow behind R_g C_lo: the phase average of their transfer, squared |
+| F_gate | the 92 kohm gate resistors, slow behind R_g C_lo: the phase average of their transfer, squared |
 | F_if | the loads, the CMFB and the followers, .noise at 10 MHz, with the IF node's LO-on transimpedance |
 
 The phase bench (noise_phase) is built from the switch devices' own instance lines in the quad's
 schematic, because the switch gates are AC-coupled inside the extracted core and no static phase
-can be set through its ports. Each gate is held through its 20 kohm at vlo +- (A_LO / 2) cos(theta),
+can be set through its ports. Each gate is held through its 92 kohm at vlo +- (A_LO / 2) cos(theta),
 with the pair sources at the mixer's vcs. ngspice has no periodic noise analysis, so the figure
 is an estimate, not a bound: it leaves out the time variation of the impedance at sa and the
 switches' flicker noise.
@@ -345,6 +365,9 @@ measure.py turns a deck's waveforms into figures.
 | offset | vos_mv | LO on, RF sources at 0 V, one mismatch sample a run; mean over 60 to 100 ns |
 | cmfb | pm_deg, ugb_mhz, vcs, cm_err_mv | Tian's method between vcs_o and vcs, LO and RF at 0 |
 | startup | t_start_us, i_final_ma, i_leg_ua | 10 ns supply step from 0 V, LO and RF at 0 |
+| off | i_off_ua, v_out_mv, c_en_ff | en falls at 50 ns from the on state, LO and RF at 0; means over 18 to 20 us (gear) |
+| wake | t_start_us, i_final_ma, t_cm_us | en rises at 500 ns from the off state, LO and RF at 0; startup's test from the edge (--t0) |
+| toggle | d_cm_mv, d_i_pct | recorded later: en 1 us off, 2 us on, ten times; the last 0.5 us of the first and last on periods |
 | iso | lo_rf_db | LO 5 GHz, RF sources at 0 V |
 | noise | nf_dsb_db and its parts | command: model/noise.py |
 | model | iip3_dbm, p1db_dbm, gain_4g_db, bw_mhz, vos_sigma_mv, nf_dsb_db and every part | command: model/jolmix_model.py |

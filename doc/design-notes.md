@@ -270,3 +270,84 @@ model's parts (`signoff sim`, extracted core) while they were built.
   the switches' output resistance, about 4.6 kohm a side, lies in parallel with R_L.
 - Fix: none in this step. Every row holds; a longer switch or a cascode would raise it, at a cost
   in the fold node's capacitance (RV-1).
+
+## Noise margin
+
+Each attempt below was run with `signoff sim ... noise` on the extracted core at the corner named.
+
+### The gate resistors took 3.2 of F - 1 = 11.6 at tt; nf_dsb over 12 dB at ss_hot and ff_hot
+- Seen: noise bench: nf_dsb_db 11.00, 9.75, 12.23 and 12.68 dB at tt, ss_cold, ss_hot and ff_hot;
+  share_gate_res 3.19, 1.70, 3.09 and 6.54.
+- Cause: each gate's 20 kohm R_g against its 2.07 pF LO cap to the 50 ohm source. At the IF the
+  cap is a 7.7 kohm shunt, so the gate's noise, 4 k T R / (1 + (w R C)^2), falls as about 1/R only
+  once R outgrows it; at 20 kohm it was still near its peak.
+- Attempts:
+  1. One segment of L=60 and L=90 in the schematic only (the phase bench; the extracted core kept
+     its 20 um): 10.26 and 10.10 dB at tt, 11.64 and 11.39 dB at ff_hot.
+  2. Three 30 um segments a gate, drawn (92 kohm at tt): 10.09, 9.11, 11.57 and 11.37 dB;
+     share_gate_res 0.80, 0.41, 0.75 and 1.74.
+  3. Three 20 um segments a gate, drawn (63 kohm): 10.24, 9.21, 11.68 and 11.62 dB; share_gate_res
+     1.18, 0.61, 1.10 and 2.54: a third of the margin at ss_hot and ff_hot.
+- Fix: attempt 2. The segments stand side by side in the channel between the LO caps, whose 46 um
+  height leaves room for 30 um; the quad grows from 117 to 124 um wide inside the core's 140 um,
+  and the core's area is unchanged. conv at 5 GHz holds (9.39 dB at tt, 6.34 dB at ff_hot,
+  1.71 V), and so does t_start_us (0.468 us at ss_cold, 0.365 us at ff_hot): the supply current
+  and the IF common mode do not wait for the gates. The gates' own bias settles later: within
+  10 mV of vlo after 1.28 us at ss_cold and 1.18 us at ff_hot, against 0.41 and 0.50 us with
+  about 21 kohm (the startup deck run by hand with the gate nodes saved); the two gates of a pair
+  stay within 1 mV of each other after 0.18 us. model/noise.py follows each gate's resistor as a
+  chain of segments in series (gate_chains), in the schematic and in the extracted core.
+
+## Power-down (pin en)
+
+en (high = on) turns the bias and buffer off through switches in ip/jolmix_bias.spice and
+ip/jolmix_buf.spice; the drawn core is unchanged. Figures below come from `signoff sim` runs of
+the off and wake benches on the extracted core (the bias and buffer schematic).
+
+### The CTAT cell stayed half on with en low
+- Seen: off bench at tt, with pull-ups on pc, pcc, vbp, vlo and vcs and pull-downs on ng, vbt,
+  vbc and sx: pcc stopped at 1.774 V, 26 mV under vdd, and the supply current stayed near 1 uA
+  20 us after en fell.
+- Cause: the CTAT cell's node a is driven only by XPA (off) and XMC1 (its gate, vref, falling), so
+  it decays slowly from 1.24 V; the follower XMC2 on it stays half on and carries pcc's pull-up
+  current into XRC2.
+- Fix: a pull-down on a (XOA, gate enb). Without it the off current reads 1.25 uA at tt.
+
+### The settled off state's supply current rang from sample to sample
+- Seen: off bench, trapezoidal rule: i(vsup) alternated between +0.59 and -0.59 uA at every time
+  step after 2 us; every capacitor current rang with it, and the mean was about 1.5 nA.
+- Cause: the trapezoidal rule's ringing on a stiff, settled circuit at a 10 ns step.
+- Fix: the off bench runs with method=gear (1.5 nA at tt, settled by 2 us at ff_hot).
+
+### The wake took 1.01 us at ss_cold with vlo pulled up
+- Seen: wake bench at ss_cold, vlo pulled to vdd while off: t_start_us 1.014, set by the IF common
+  mode, which overshot to 0.65 V against vref 0.535 V; 1.1 us after the edge vlo was still 53 mV
+  over its level at the run's end.
+- Cause: vlo carries the switch gates' 4 x 2 x 2.07 pF of LO coupling through the 20 kohm gate
+  resistors, and only the replica's 20 uA sink pulls it down from vdd. While vlo is high the
+  switches block the pairs' current, the CMFB drives vcs to 0, and the IF nodes overshoot once
+  the switches open. Leaving vlo undriven did not help (0.914 us): in the settled off state XPLO
+  carries it up to 1.52 V.
+- Fix: vlo pulled to vss (XOLO), as a supply step leaves it, and a series PMOS above XRLO (XLOE,
+  gate enb) so that the replica does not conduct into the pull-down; XRLO is shortened from 32.7
+  to 32.34 um for XLOE's 0.2 kohm, which puts vlo within 0.25 mV of before at tt, ss_cold and
+  ff_hot (op bench). The wake is then 0.370, 0.458, 0.458 and 0.385 us at tt, ss_cold, ss_hot and
+  ff_hot, within 20 ns of the supply-step start-up.
+
+### XLOE leaked into vlo's pull-down at ff_hot
+- Seen: off bench at ff_hot, XLOE at L=0.15, W=20: 0.40 uA against 0.17 uA without the vlo
+  pull-down.
+- Cause: XLOE's off-state leakage at 1.89 V and 85 C flows through XRLO and XPLO into XOLO.
+- Fix: L=0.35, W=40 (the same 0.2 kohm on): 0.142 uA at ff_hot.
+
+### Each off switch, checked by leaving it out
+Off bench, i_off_ua at tt and ff_hot, the final circuit less one switch (a series switch is
+shorted): none 0.011 / 0.142; XMSE 2.39 / 5.47; XMSD 0.011 / 61.1; XOCS 415 / 486; XLOE 47.9 /
+67.6; XOA 1.25 / 0.25; XOBT 0.080 / 0.946; XOBP 0.104 / 0.250 (outputs at 0.1 mV); XONG 0.017 /
+0.148; XOPCC 0.013 / 0.142; XOPC 0.011 / 0.142; XOLO 0.011 / 0.141 (needed for the wake, above);
+XOP and XON 0.011 / 0.142 (outputs at 41 uV and 0.2 uV: the followers carry them down slowly).
+- XOPC changes nothing here because the keeper XMSK holds pc once vcm falls; it stays so that
+  pc is at vdd from en's edge, and XPCM (gate pc) cannot hold vcm up through its leakage.
+- The pull-down on vbc was dropped: it changed nothing at tt or ff_hot (0.0120 and 0.401 uA with
+  it, 0.0120 and 0.400 without, before XLOE's change), because vbc's own load takes it down and
+  the tail's lower device is off with vbt.
