@@ -6,11 +6,12 @@
 XMSA sa vcs vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMSB sb vcs vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* fold coupling, two units of 1.03 pF a side
-XCFA1 fp sa sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
-XCFA2 fp sa sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
-XCFB1 fn sb sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
-XCFB2 fn sb sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
+* fold coupling, two units of 0.60 pF a side
+* 1.2 pF: the tank peaks higher, +0.5 dB at 5 GHz for 0.3 to 0.6 dB of iip3
+XCFA1 fp sa sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
+XCFA2 fp sa sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
+XCFB1 fn sb sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
+XCFB2 fn sb sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
 
 * switches, pair A on sa and pair B on sb
 * never lvt; 12 um2 each for offset, the tank caps the area

@@ -8,7 +8,7 @@ set sw_pieces 2      ;# parallel pieces a switch (even: common centroid)
 set ms_w 30          ;# I_pair source total width
 set ms_l 0.25
 set ms_nf 3
-set cf_unit 22.6     ;# C_f MIM unit side (um)
+set cf_unit 17.2     ;# C_f MIM unit side (um)
 set cf_count 2       ;# C_f units in parallel
 set lo_unit 22.6     ;# LO cap unit side
 set lo_count 2

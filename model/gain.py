@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import offset  # noqa: E402
 import spice  # noqa: E402
 from spice import ModelError  # noqa: E402
 
@@ -216,12 +217,18 @@ def complex_column(data, name):
     return spice.measured(spice.measure.complex_column, data, name)
 
 
+def fold_units():
+    """Instance lines of one side's C_f units (XCFA*), at their sizes in ip/jolmix_quad.spice."""
+    devices = offset.pick(offset.instances(spice.ROOT / "ip" / "jolmix_quad.spice", "jolmix_quad"), "xcfa")
+    return [f"Xc{k} top 0 {model} W={params['w']:g} L={params['l']:g}"
+            for k, (_, (_, model, params)) in enumerate(sorted(devices.items()), 1)]
+
+
 def fold_capacitance(corner):
-    """C_f in F: the two MIM units of one side in an AC bench at 4 GHz."""
+    """C_f in F: one side's MIM units, as the quad's schematic sizes them, in an AC bench at 4 GHz."""
     body = "\n".join([
         "Vc top 0 dc 0 ac 1",
-        "Xc1 top 0 sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6",
-        "Xc2 top 0 sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6",
+        *fold_units(),
         control(f"ac lin 1 {F_RF} {F_RF}", "let c_f = mag(i(vc)) / (2 * pi * frequency)", 'echo "c_f = $&c_f"')])
     return corner.run("gain_cf", corner.deck("C_f: two MIM units", body), wanted=["c_f"])["c_f"]
 

@@ -183,6 +183,21 @@ def test_a_log_with_a_value_reads_it(corner, monkeypatch):
     assert gain.fold_capacitance(corner) == pytest.approx(2.07e-12)
 
 
+def test_the_fold_cap_bench_draws_the_quads_units(corner, monkeypatch):
+    decks = []
+    def run(command, cwd, **_):
+        decks.append("".join(path.read_text() for path in pathlib.Path(cwd).glob("*.sp")))
+        return subprocess.CompletedProcess(command, 0, stdout="c_f = 1.2e-12\n", stderr="")
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    gain.fold_capacitance(corner)
+    sizes = {(p["w"], p["l"]) for name, (_, _, p) in
+             gain.offset.instances(spice.ROOT / "ip" / "jolmix_quad.spice", "jolmix_quad").items()
+             if name.startswith("xcfa")}
+    assert len(gain.fold_units()) == 2
+    for w, l in sizes:
+        assert f"W={w:g} L={l:g}" in decks[0]
+
+
 def test_a_value_that_is_not_a_number_raises(corner, monkeypatch):
     fake_ngspice(monkeypatch, "c_f = nan?\n")
     with pytest.raises(spice.ModelError):

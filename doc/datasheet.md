@@ -178,7 +178,7 @@ with the choke, and the pair's input resistance damps it, so the gain varies by 
 3.1 to 5.0 GHz at tt.
 
 ### Switching quad
-Each fold node feeds one PMOS switch pair through C_f (2 x 1.03 pF MIM). Each pair has its own
+Each fold node feeds one PMOS switch pair through C_f (2 x 0.60 pF MIM). Each pair has its own
 PMOS current source (I_pair, 0.27 mA at tt) on its common source, so the switch current is set
 apart from the transconductor's, and a switch's threshold error moves its switching instants,
 not its pair's DC current. The switches (pfet_01v8, W=80 um, L=0.15 um) are never lvt, for

@@ -210,6 +210,37 @@ the extraction.
 - Fix: none needed for the rows: every one holds on the extracted core, gain_5g with 1.7 dB and
   gain_5g_lv with 1.3 dB of margin.
 
+### Gain at 5 GHz with a 500 mVpp LO had 0.06 dB of margin at ff, 1.71 V
+- Seen: conv at ff_hot, 1.71 V, alo=0.125 (500 mVpp): 4.94 dB against the 5 dB row, the aim
+  5.3 dB; 8.19 dB at tt, 1.2 dB under the 600 mVpp figure. Flatness 1.92 dB at ss_hot.
+- Cause: the fold tank (10 nH with the fold and sa/sb capacitance) peaks near 3.5 to 4 GHz, so
+  5 GHz is the band's lowest gain at every corner; the commutation is soft at this LO level.
+- Attempts (`signoff sim`, extracted core, conv at 5 GHz, ff_hot 1.71 V and tt, both alo=0.125;
+  the other figures at the corner named):
+  1. C_f 1.36 pF (two 19.2 um units a side): 5.25 and 8.49 dB; flatness 1.40 (tt), 1.80 dB
+     (ss_hot); offset sigma 3.75 mV at LO 5.0 GHz.
+  2. C_f 1.20 pF (two 17.2 um units): 5.46 and 8.69 dB; flatness 1.35 and 1.74 dB; model IIP3
+     -7.30 (tt), -6.95 (ss_cold) dBm. Kept.
+  3. Switches W=96 (nf=8, 12 um fingers): no extraction, vcs shorted to vdd; the row script
+     draws the switches and the pair sources with equal fingers (10 um).
+  4. Switches W=120 (nf=12), C_f 1.2 pF: 4.12 and 7.31 dB: the sa/sb capacitance costs more than
+     the sharper switching gives, as on the schematic.
+  5. Switches W=60 (nf=6), C_f 1.2 pF: 5.49 and 8.80 dB, +0.03 and +0.11 dB for a quarter less
+     switch area, which the offset budget holds. Not taken.
+  6. C_f 1.00 pF (two 15.7 um units): 5.64 and 8.87 dB; flatness 1.68 dB (ss_hot); model IIP3
+     -7.50 dBm at tt. Not taken: 0.2 dB of IIP3 for 0.2 dB of gain once the aim is met.
+- Fix: C_f 1.2 pF a side. The smaller series cap lifts the tank's peak, so 5 GHz gains and
+  3.1 GHz holds, and C_f's bottom plate on sa/sb shrinks with it. The model's gain_cf bench now
+  takes the units' size from ip/jolmix_quad.spice (it drew two 22.6 um units whatever the quad
+  held). Extracted: ff_hot 1.71 V at alo=0.125 5.46 dB; at 600 mVpp tt 9.89, ss_cold 12.00,
+  ss_hot 9.60, ff_hot 7.25 (6.87 at 1.71 V) dB; flatness 1.35, 1.33, 1.74, 1.33 dB; model IIP3
+  -7.30, -6.95, -7.38 dBm at tt, ss_cold, ff_hot; offset sigma 2.97, 3.32, 3.15 mV at LO 4.0,
+  3.1, 5.0 GHz (3.68 mV at 5.0 GHz with --seed 2: a 30-sample sigma moves by about 0.5 mV with
+  the draw, and a new layout draws anew); power 6.88 mW at tt.
+- Open: the LO level still moves the gain at tt by -1.20 and +1.51 dB at 500 and 800 mVpp
+  against 600 mVpp (aim within 1 dB), as before: C_f does not touch the commutation. Switch
+  width, its lever, was tried here for the gain at 500 mVpp only (attempts 4 and 5).
+
 ## Model
 
 The model (model/jolmix_model.py with its parts gain.py, linearity.py, offset.py and noise.py)
