@@ -168,18 +168,21 @@ def startup(run, records, out):
 
 def lo_level(records, out):
     fig, axis = figure()
-    for sweep, label, colour in (("losweep-tt", "tt", COLOURS["tt"]), ("losweep-ff_lv", "ff_hot at 1.71 V", COLOURS["ff_hot"])):
+    sweeps = (("losweep-tt", r"tt_alo_([0-9.]+)", "tt", COLOURS["tt"]),
+              ("losweep-tt", r"tt_alo_([0-9.]+)_vdd_1.71", "tt at 1.71 V", "#17becf"),
+              ("losweep-ff_lv", r"ff_hot_alo_([0-9.]+)_vdd_1.71", "ff_hot at 1.71 V", COLOURS["ff_hot"]))
+    for sweep, pattern, label, colour in sweeps:
         points = []
         for folder in (records / sweep / "spec" / "conv").iterdir():
-            level = re.search(r"alo_([0-9.]+)", folder.name)
-            if level is None:
-                raise SystemExit(f"plots: no LO level in {folder}")
-            points.append((4e3 * float(level.group(1)), printed(folder / "post.log")["gain_db"]))
+            level = re.fullmatch(pattern, folder.name)
+            if level:
+                points.append((4e3 * float(level.group(1)), printed(folder / "post.log")["gain_db"]))
         if len(points) < 2:
-            raise SystemExit(f"plots: no LO sweep in {records / sweep}")
+            raise SystemExit(f"plots: no LO sweep {pattern} in {records / sweep}")
         points.sort()
         axis.plot(*zip(*points), "o-", color=colour, lw=1, label=f"{label}, extracted")
     axis.axhline(5, color="k", lw=0.8, ls="--")
+    axis.axvline(600, color="#999999", lw=0.8, ls=":")
     axis.set_xlabel("LO level (mVpp differential), RF 5.0 GHz, IF 10 MHz")
     axis.set_ylabel("conversion gain (dB)")
     axis.legend(fontsize=7)
