@@ -14,12 +14,11 @@ XCFB1 fn sb sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
 XCFB2 fn sb sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
 
 * switches, pair A on sa and pair B on sb
-* never lvt; 18 um2 each for offset, the tank caps the area
-* L=0.18: higher output resistance while both of a pair conduct, less gain lost to the lo level
-XSA1 sa gA1 ifp vdd sky130_fd_pr__pfet_01v8 L=0.18 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XSA2 sa gA2 ifn vdd sky130_fd_pr__pfet_01v8 L=0.18 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XSB1 sb gB1 ifp vdd sky130_fd_pr__pfet_01v8 L=0.18 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XSB2 sb gB2 ifn vdd sky130_fd_pr__pfet_01v8 L=0.18 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+* never lvt; 12 um2 each for offset, the tank caps the area
+XSA1 sa gA1 ifp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XSA2 sa gA2 ifn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XSB1 sb gB1 ifp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XSB2 sb gB2 ifn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * lo coupling, bottom plate on the pin
 * 2.07 pF a gate into about 100 fF

@@ -1,9 +1,9 @@
 # switching quad with its pair sources, C_f, LO caps and gate bias
 
 # sizes
-set sw_w 100         ;# switch total width (um)
-set sw_l 0.18
-set sw_nf 10         ;# switch total fingers
+set sw_w 80          ;# switch total width (um)
+set sw_l 0.15
+set sw_nf 8          ;# switch total fingers
 set sw_pieces 2      ;# parallel pieces a switch (even: common centroid)
 set ms_w 30          ;# I_pair source total width
 set ms_l 0.25

@@ -57,7 +57,7 @@ def test_total_sums_in_power():
 
 def test_sizes_come_from_the_ip_files():
     size = offset.sizes()
-    assert size["pairs"] == [("sky130_fd_pr__pfet_01v8", 100, 0.18)] * 2
+    assert size["pairs"] == [("sky130_fd_pr__pfet_01v8", 80, 0.15)] * 2
     assert size["load"] == ("sky130_fd_pr__res_high_po", 5.73, 30.3)
     assert size["load_segments"] == 4
     assert size["follower"] == ("sky130_fd_pr__pfet_01v8_lvt", 225, 0.35)
