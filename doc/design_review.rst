@@ -3,9 +3,11 @@ jolmix: design review record
 
 Every finding of the reviews of jolmix, with the case that failed, its severity, the fix (or the
 reason for none) and the test or run that now covers it. The plan was reviewed before any
-circuit existed (DR-1 to DR-12), the plan again for the offset across the band (SR-1), and the
-first circuit after it ran (RV-1 to RV-7). The reviews themselves are *jolmix: design review of
-the plan* and its section *Review of the first circuit*.
+circuit existed (DR-1 to DR-12), the plan again for the offset across the band (SR-1), the
+first circuit after it ran (RV-1 to RV-7), the drawn core and the model (RV-8 to RV-13), and the
+plan's additions for power-down, margin, trim and the rest drawn (DR-13 to DR-17). The reviews
+themselves are *jolmix: design review of the plan* and its sections *Review of the first
+circuit*, *Review of the drawn core and the model* and *Review of the plan's additions*.
 
 Results come from ``signoff run signoff/jolmix.toml`` and ``signoff run signoff/jolmix_core.toml``
 of 2026-12-25 on the **extracted core** (jolmix_core drawn by layout/jolmix_core.tcl, capacitance
@@ -28,13 +30,13 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - blocks
      - Each pair has its own PMOS I_pair source and takes RF through C_f; the CMFB trims the sources
      - offset row (30 samples); ``make pairs`` prints each pair's current (schematic, device probes)
-     - 3.42 mV; pairs 0.256 to 0.291 mA, sigma 8.8 uA (schematic)
+     - 3.96 mV; pairs 0.256 to 0.291 mA, sigma 8.8 uA (schematic, before C_f 1.2 pF)
    * - DR-2
      - Offset budget used pair coefficients where the kit gives per-device ones
      - blocks
      - Per-device figures times sqrt(2); loads 694 um2 a side, switches 12 um2, LO caps 2.07 pF
      - offset rows; the model's offset terms (model bench)
-     - 3.42 / 3.82 / 3.83 mV at LO 4.0 / 3.1 / 5.0 GHz; model 3.99 mV at tt (3.66 to 4.33 over the corners)
+     - 3.96 / 4.51 / 4.26 mV at LO 4.0 / 3.1 / 5.0 GHz; model 3.99 mV at tt (3.65 to 4.33 over the corners)
    * - DR-3
      - One-stage DDA cannot reach the control voltage; the loop saturates
      - blocks
@@ -46,7 +48,7 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - blocks
      - vlo from a replica: a 0.3 V drop from vdd, then a diode switch replica
      - row src_headroom (V_SD >= 0.2 V), every corner; ``make crossings``
-     - 0.328 V at ss_cold; 0.323 V or more at every crossing
+     - 0.328 V at ss_cold; 0.324 V or more at every crossing
    * - DR-5
      - The start-up bench passed a dead bias
      - blocks
@@ -58,7 +60,7 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - blocks
      - Compensation returned to vdd, DDA degenerated, LO at 0 in the start-up bench
      - row startup; ``make ramp`` (100 us supply ramp, recorded)
-     - 0.469 us worst (ss_cold); the ramp starts at every corner
+     - 0.471 us worst (ss_cold); the ramp starts at every corner
    * - DR-7
      - Tail node at 0.15 to 0.25 V at ss_cold, cascode in triode
      - blocks
@@ -70,71 +72,71 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - blocks
      - IIP3 in the available power of the 100 ohm source; the model's starvation from an LO-on bench
      - iip3 row (model); ``make twotone`` (recorded)
-     - model -5.77 to -6.93 dBm; two-tone -6.55 to -7.04 dBm on the extracted core
+     - model -6.20 to -7.33 dBm; two-tone -6.88 to -7.42 dBm on the extracted core
    * - DR-9
      - Quad input resistance below its floor; fold share spreads 2.1 to 2.7 dB over the band
      - blocks
      - I_pair near 0.3 mA, tank near the band's centre, fold-node capacitance budgeted
      - row flatness; flat prints the gain at each RF
-     - 1.49 dB at tt
+     - 1.35 dB at tt
    * - DR-10
      - Gain target contradicted the offset and IIP3 budgets
      - margin
      - Gain target 9.5 to 10.5 dB at tt; gain_5g budgeted at the worst corner after extraction
      - rows gain_5g, gain_5g_lv
-     - 6.73 dB at ff_hot, 6.34 dB at ff_hot and 1.71 V
+     - 7.26 dB at ff_hot, 6.87 dB at ff_hot and 1.71 V
    * - DR-11
      - The CMFB's worst corner (fast, cold) was not among the four
      - blocks
      - Locked row cmfb_pm_fc
      - row cmfb_pm_fc
-     - 84.9 deg
+     - 85.8 deg
    * - DR-12
      - Bench plan cost: 400k-point start-up runs, 90 offset runs
      - minor
      - LO at 0 in start-up; offset samples at tt only
      - CI's wall time, printed by make test
-     - make test 326 s on 8 cores (.ci/run, clean clone)
+     - make test CI_TIME s on 8 cores (.ci/run, clean clone)
    * - SR-1
      - Offset checked only at LO 4 GHz, while the fold tank's impedance, and with it the rectified
        switch-threshold term, changes across the band
      - margin
      - Same limit held at the band's LO edges
      - own rows offset_lo31, offset_lo50
-     - 3.82 and 3.83 mV
+     - 4.51 and 4.26 mV
    * - RV-1
      - Gain at 5 GHz 4.05 dB at ff_hot once layout capacitance is added (fold node 245 fF)
      - blocks
      - Schematic gain raised to 7.5 dB at ff_hot; sa/sb and fold straps kept short in the layout
        (sa 46 fF of wiring, fp 8 fF); sources W=30
      - row gain_5g on the extracted core
-     - 6.73 dB at ff_hot (schematic 7.54)
+     - 7.26 dB at ff_hot with C_f 1.2 pF (6.73 with 2.07 pF; schematic 7.54)
    * - RV-2
      - Commutation 0.43 of 2/pi at tt, 0.33 at ff_hot; I_pair follows 1/R_L up at the fast corner
      - margin
      - vref from the bias's V_GS cell, so I_pair moves less than 1/R_L over the corners
      - row gain_5g_lv (ff_hot at 1.71 V); ``make crossings``
-     - 6.34 dB; the lowest of the crossings too (7.15 dB on the schematic)
+     - 6.87 dB; the lowest of the crossings too
    * - RV-3
      - Gain bought with a smaller switch current costs IIP3 one for one
      - margin
      - IIP3 held at -8 dBm or better while raising gain: the V_GS-referenced vref gives ss_cold more
        I_pair, where the IIP3 floor is; lvt followers keep the buffer's headroom at 0.49 to 0.53 V
      - iip3 row (model) and its fault load_length_doubled; ``make twotone`` at tt, ss_cold, ff_hot (recorded)
-     - two-tone -6.82, -6.55, -7.04 dBm, model -6.93, -6.64, -6.77 dBm; the fault gives -10.4 to -11.5 dBm
+     - two-tone -7.21, -6.88, -7.42 dBm, model -7.29, -6.96, -7.33 dBm; the fault gives -11.4 to -12.2 dBm
    * - RV-4
      - The DSB noise estimate is not a bound in either direction
      - margin (stretch row)
      - The model's noise figure: switch, gate-resistor and LO noise averaged over 24 static LO
        phases, noise at 3 and 5 times the LO folded with the steering's harmonics, each part printed
      - nf_dsb (stretch) and the model bench; tests/test_model_noise.py
-     - 9.7 to 12.7 dB (estimate); misses the stretch limit at ss_hot and ff_hot, on pending
+     - 9.0 to 11.4 dB (estimate) with the 92 kohm gate resistors (RV-10); 9.7 to 12.7 dB before
    * - RV-5
      - Start-up time read from the supply current while the IF common mode was still 132 mV off
      - minor
      - t_start_us also waits for the IF common mode within 20 mV of vref; a test covers it
      - row startup; tests/test_measure.py
-     - 0.469 us at ss_cold, set by the common mode
+     - 0.471 us at ss_cold, set by the common mode
    * - RV-6
      - The quad returned its resistor bodies and wire loads to node 0
      - blocks
@@ -147,3 +149,88 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - This file
      - this file
      - done
+   * - RV-8
+     - Gain at 5 GHz 4.94 dB at ff_hot and 1.71 V with the LO at 500 mVpp (6.34 at 600 mVpp);
+       1.2 dB lost at tt for 1.6 dB less LO
+     - margin
+     - C_f cut from 2.07 to 1.2 pF a side, so the fold tank peaks higher (design notes, Margin at
+       low LO drive); the LO-level target at tt is missed and stands on signoff/pending
+     - own row gain_5g_lo500; ``make losweep`` (recorded, 300 to 900 mVpp at tt and at ff_hot 1.71 V)
+     - 5.46 dB at ff_hot, 1.71 V, 500 mVpp; at tt -1.20 / +1.51 dB at 500 / 800 mVpp, target missed,
+       on signoff/pending
+   * - RV-9
+     - Offset sigma 3.64 to 4.26 mV at ss_hot, samples out to +11.6 mV, ahead of 40 to 60 dB of
+       baseband gain
+     - margin
+     - The offset trim (the next step: sign-magnitude DAC of at least +-26 mV, the search logic)
+     - planned: the trim rows (residual at each LO) and the DAC's full-scale row; not built yet,
+       listed on signoff/pending
+     - open
+   * - RV-10
+     - Noise figure estimate 12.2 dB at ss_hot and 12.7 dB at ff_hot; the gate resistors take
+       3.19 of F - 1 = 11.6 at tt
+     - margin (stretch row)
+     - Gate resistors 92 kohm (three 30 um segments in series a gate): the gate's noise falls
+       as the resistor outgrows the LO cap's 7.7 kohm at the IF
+     - nf_dsb at every corner; the model's noise parts (share_gate_res)
+     - 9.0 to 11.4 dB (estimate), met at every corner; gate resistors 0.74 of F - 1 = 8.84 at tt
+   * - RV-11
+     - Flatness 1.92 dB at ss_hot (limit 2 dB, at tt)
+     - margin
+     - C_f 1.2 pF (as RV-8): the tank's peak moves up, toward 5 GHz
+     - ``make curves`` (recorded)
+     - 1.33 to 1.74 dB at the four corners
+   * - RV-12
+     - No power-down and no trim: the IP cannot sit in a duty-cycled receiver
+     - blocks (use)
+     - Pin en: bias held off, start-up leg disabled, gate lines at their off rails, vcs at vdd,
+       outputs pulled to vss; the trim follows in the next step
+     - own rows off_current and wake; fault vcs_off_switch_missing; ``make toggle`` (recorded)
+     - 0.138 uA and 0.463 us at worst; the fault reads 347 to 499 uA; ten cycles return within
+       0.14 mV and 0.01%
+   * - RV-13
+     - A fresh clone's ``make`` stopped at the missing GDS of the drawn core
+     - blocks (use)
+     - Every make target that simulates the drawn core builds the layout first
+     - ``make`` on a clean clone with an empty HOME
+     - MAKE_RESULT
+   * - DR-13
+     - Single sign decisions near zero are coin tosses in the output's noise (0.5 mV rms at tt,
+       1 to 1.4 LSB); a noiseless transistor bench would pass them
+     - blocks (check passes falsely)
+     - Each bit decided by a majority of N sign samples after a settling wait (register fields);
+       the logic bench adds seeded Gaussian noise of the worst corner's output rms
+     - planned for the trim step: the logic bench's residual row (1000 cases) and the transistor
+       trim rows (N = 1, noiseless, said so); not built yet, listed on signoff/pending
+     - open
+   * - DR-14
+     - A registered band-to-code path misses the 9.47 ns guard interval on about half the hops at
+       66 MHz
+     - blocks
+     - band[1:0] to the code through a combinational mux of static registers, 2 ns at the slow
+       corner in the flow
+     - planned for the trim step: the hop row (d_cosim, from band's edge) and the flow's timing
+       row; not built yet, listed on signoff/pending
+     - open
+   * - DR-15
+     - The off-current row cannot see the logic's leakage (about 1 uA at 85 C for 80 flops and
+       300 gates), which stays powered with en low
+     - blocks (check passes falsely)
+     - vdd's off current at most 1 uA on transistors (this step); the logic's leakage at most 1 uA
+       from the flow's power report with the fast library, flops kept few
+     - row off_current (built); the flow bench's leakage row (planned for the trim step, on
+       signoff/pending)
+     - off_current 0.138 uA at ff_hot; the logic's leakage open
+   * - DR-16
+     - The trim's full scale (22 mV) is short of 5 sigma at 500 mVpp of LO (about 25 mV)
+     - margin
+     - Full scale at least +-26 mV at every corner, LSB at most 0.35 mV, seven magnitude bits
+     - planned for the trim step: the DAC bench's full-scale row; not built yet, on signoff/pending
+     - open
+   * - DR-17
+     - A DNL check without mismatch reads zero; 0.6 um2 units give about 0.7 LSB of sigma at
+       mid-scale
+     - blocks (check passes falsely)
+     - The DAC bench on 30 mismatch samples at tt; units at 4% or less, or the top bits unary
+     - planned for the trim step: the DAC bench's DNL row; not built yet, on signoff/pending
+     - open

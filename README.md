@@ -12,6 +12,9 @@ constant-gm bias with start-up complete it. The CMFB's reference vref is the V_G
 weak-inversion lvt NMOS in the bias (0.49 V at tt), higher at slow and cold corners and lower at
 fast and hot ones, so the pair current vref / R_L moves less over the corners than 1/R_L would.
 The core (transconductor, quad, load with CMFB) is drawn by a script and signed off extracted.
+A pin en (CMOS at vdd, high = on) powers the mixer down: with en low, switches in the bias and
+buffer hold every bias line at its off rail, the pair sources' gate line vcs at vdd and the
+outputs at vss, and the supply draws under 1 uA.
 
 ```
   vdd ──┬──────────────┬──────────────────────┬───────────────────────────┐
@@ -41,7 +44,7 @@ The core (transconductor, quad, load with CMFB) is drawn by a script and signed 
 | buffer | ip/jolmix_buf.spice | ifp ifn outp outn vbp enb vdd vss |
 | bias | ip/jolmix_bias.spice | vcm vbt vbc vbp vlo vref vcs en enb vdd vss |
 
-The drawn core is 140 x 243 um (34,400 um2): transconductor at the bottom, the quad with C_f
+The drawn core is 141 x 239 um (33,650 um2): transconductor at the bottom, the quad with C_f
 under its common-centroid switch row in the middle, the loads and CMFB on top
 (doc/jolmix_core_layout.png, made from the built GDS by layout/png_core.py, `make layout-png`).
 
@@ -58,29 +61,34 @@ recorded runs' figures; doc/records.md holds the recorded runs.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Gain, RF 4.000 GHz, IF 10 MHz (dB) | >= 5 at tt | 10.88 | 12.97 | 10.96 | 8.25 | extracted |
-| Gain, RF 5.000 GHz, IF 10 MHz (dB) | >= 5 | 9.39 | 11.53 | 9.04 | 6.73 (6.34 at 1.71 V) | extracted |
-| Gain variation, 3.1 to 5.0 GHz (dB) | <= 2 at tt | 1.49 | | | | extracted |
-| Gain at IF 264 MHz under IF 10 MHz (dB) | <= 3 | 0.52 | 0.94 | 1.38 | 0.21 | extracted |
-| IIP3 (dBm, available power of 100 ohm) | >= -10 | -6.93 | -6.64 | -5.77 | -6.77 | model |
-| Model gain at 4 GHz against transistors (dB) | <= 0.5 | 0.072 | 0.074 | 0.044 | 0.069 | model and extracted |
-| Offset sigma, 30 samples, LO 4.0 / 3.1 / 5.0 GHz (mV) | <= 5 at tt | 3.42 / 3.82 / 3.83 | | | | extracted |
-| CMFB phase margin (deg) | >= 50 | 85.4 | 85.6 | 85.8 | 85.9 (84.9 at -20 C) | extracted |
-| Start-up after a 10 ns supply step (us) | <= 1 | 0.363 | 0.469 | 0.449 | 0.367 | extracted |
-| Supply current with en low (uA) | <= 1 | 0.011 | 0.012 | 0.013 | 0.142 | extracted, signoff sim |
-| Start-up from en's rising edge (us) | <= 1 | 0.370 | 0.458 | 0.458 | 0.385 | extracted, signoff sim |
+| Gain, RF 4.000 GHz, IF 10 MHz (dB) | >= 5 at tt | 11.24 | 13.33 | 11.34 | 8.59 | extracted |
+| Gain, RF 5.000 GHz, IF 10 MHz (dB) | >= 5 | 9.90 | 12.00 | 9.60 | 7.26 (6.87 at 1.71 V) | extracted |
+| Gain, RF 5.000 GHz, LO 500 mVpp, ff_hot at 1.71 V (dB) | >= 5 | | | | 5.46 | extracted |
+| Gain variation, 3.1 to 5.0 GHz (dB) | <= 2 at tt | 1.35 | 1.33 | 1.74 | 1.34 | extracted; ss_cold, ss_hot, ff_hot from `make curves` |
+| Gain at IF 264 MHz under IF 10 MHz (dB) | <= 3 | 0.53 | 0.96 | 1.41 | 0.22 | extracted |
+| IIP3 (dBm, available power of 100 ohm) | >= -10 | -7.29 | -6.96 | -6.20 | -7.33 | model |
+| Model gain at 4 GHz against transistors (dB) | <= 0.5 | 0.071 | 0.074 | 0.044 | 0.065 | model and extracted |
+| Offset sigma, 30 samples, LO 4.0 / 3.1 / 5.0 GHz (mV) | <= 5 at tt | 3.96 / 4.51 / 4.26 | | | | extracted |
+| CMFB phase margin (deg) | >= 50 | 86.2 | 86.3 | 86.6 | 86.7 (85.8 at -20 C) | extracted |
+| Start-up after a 10 ns supply step (us) | <= 1 | 0.363 | 0.471 | 0.451 | 0.365 | extracted |
+| Supply current with en low (uA) | <= 1 | 0.007 | 0.007 | 0.009 | 0.138 | extracted |
+| Start-up from en's rising edge (us) | <= 1 | 0.373 | 0.463 | 0.461 | 0.384 | extracted |
 | Supply power, LO on (mW) | <= 12 at tt | 6.88 | 5.96 | 5.74 | 8.16 | extracted |
-| DSB noise figure, IF 10 MHz (dB) | <= 12, stretch | 11.0 | 9.7 | 12.2 | 12.7 | model, estimate from .noise |
-| LO-to-RF isolation at 5 GHz (dB) | >= 40, stretch | 101.7 | 102.2 | 100.5 | 101.3 | extracted |
+| DSB noise figure, IF 10 MHz (dB) | <= 12, stretch | 9.9 | 9.0 | 11.4 | 11.2 | model, estimate from .noise |
+| LO-to-RF isolation at 5 GHz (dB) | >= 40, stretch | 101.2 | 101.7 | 99.9 | 100.8 | extracted |
 
-The noise figure misses its stretch limit at ss_hot and ff_hot, which gates nothing and stands on
-signoff/pending. The transistor two-tone IIP3 (`make twotone`) reads -6.82, -6.55 and -7.04 dBm at
-tt, ss_cold and ff_hot, within 0.3 dB of the model. The planted faults are caught: the start-up
-leg cut, the IF loads drawn at twice their length (the model's IIP3 falls to -10.4 to -11.5 dBm),
-and a switch's drain strapped to the wrong IF node (LVS). The two power-down rows (pin en, high =
-on) come from one-bench `signoff sim` runs of the off and wake benches on the extracted core, not
-from the dated full run; the fault that removes the start-up leg's series switch puts the off
-current at 2.39, 1.51 and 5.47 uA at tt, ss_hot and ff_hot (0.19 uA at ss_cold).
+Every row is met at every corner it names. The gain at 5 GHz with the LO at 500 mVpp is an own row
+at the lowest corner (ff_hot at 1.71 V); at tt the LO level moves the gain at 5 GHz by -1.20 and
++1.51 dB at 500 and 800 mVpp against 600 mVpp (`make losweep`, doc/gain_lo.png), more than the
+1 dB that this step aimed at, and that stands on signoff/pending. So does the offset: its rows
+hold at 5 mV, but LO 3.1 and 5.0 GHz read over the 4 mV that the step set out to keep. The
+transistor two-tone IIP3 (`make twotone`) reads -7.21, -6.88 and -7.42 dBm at tt, ss_cold and
+ff_hot, within 0.1 dB of the model. en toggled ten times (`make toggle`) returns the IF common
+mode within 0.14 mV and the supply current within 0.01% of the first operating point at every
+corner. The planted faults are caught: the start-up leg cut, the IF loads drawn at twice their
+length (the model's IIP3 falls to -11.4 to -12.2 dBm), the pair sources' gate line vcs left
+without its off switch (347 to 499 uA with en low), and a switch's drain strapped to the wrong IF
+node (LVS).
 
 ## Use
 
@@ -92,12 +100,14 @@ Recorded runs outside CI, each into build/records:
 
     make twotone CORNER=tt   # transistor two-tone IIP3 at one corner
     make curves              # the flat bench at the four corners
+    make losweep             # conv over LO levels of 300 to 900 mVpp, at tt and at ff_hot 1.71 V
+    make toggle              # en toggled ten times, at the four corners
     make ramp                # a 100 us supply ramp at the four corners
     make op                  # DC levels at the four corners
     make crossings           # each block's shortest bench at the crossings
     make pairs               # each switch pair's DC current over mismatch (schematic)
     make layout-png          # doc/jolmix_core_layout.png from the GDS
-    python3 tools/plots.py   # the datasheet's other plots, from build/signoff/jolmix and build/records
+    python3 tools/plots.py   # the datasheet's other plots, from build/signoff/jolmix and build/records (matplotlib)
 
 `make test` builds the layout, then runs `signoff run` on signoff/jolmix_core.toml and
 signoff/jolmix.toml. This project needs the `signoff` command (the sign-off tool of this
@@ -113,8 +123,9 @@ that every failure stands on signoff/pending with its reason.
 - layout/: the core's Magic script (jolmix_core.tcl), one script a block, build.tcl (run by
   `make layout`) and png_core.py.
 - benches/: plain ngspice decks, one per bench, drive.spice (the 50 ohm RF and LO sources and the
-  1 pF loads), and measure.py (DFT gain, flatness, start-up time, Tian loop gain, isolation and
-  two-tone intercept, run after a deck).
+  1 pF loads, en tied to vdd), rest.spice (the pins at rest and the loads, for the power-down
+  decks that drive en), and measure.py (DFT gain, flatness, start-up time, Tian loop gain,
+  isolation and two-tone intercept, run after a deck).
 - model/: the Python model. jolmix_model.py is the command of the model and model_check benches;
   gain.py, linearity.py, offset.py and noise.py hold each part's equations and block benches
   (noise.py is also the noise bench); spice.py runs a block bench at signoff's corner.

@@ -39,7 +39,7 @@ from `make op` (the op bench, 2026-12-25, extracted core, LO and RF sources at 0
 | lop, lon | analog in | none: each pin sees two 2.07 pF MIM caps to switch gates | LO input, 600 mVpp differential from 50 ohm a side |
 | outp, outn | analog out | 0.93 V at tt; 1.13 V at ss_cold, 0.91 V at ss_hot, 0.73 V at ff_hot; with en low, vss (under 0.1 mV at every corner, off bench) | IF output, differential, into 1 pF each; with en low each is pulled to vss by a minimum NMOS |
 | en | digital in, CMOS at vdd | high (vdd) = on, low (vss) = off | power-down; gates only, no DC path: 5.5 to 6.6 fF of switched charge over the corners (6.0 fF at tt, off bench); tie to vdd to keep the mixer on |
-| vdd | supply | 1.71 to 1.89 V | 3.82 mA at tt with the LO off; with en low 0.011 uA at tt, 0.142 uA at ff_hot (off bench) |
+| vdd | supply | 1.71 to 1.89 V | 3.82 mA at tt with the LO off; with en low 0.007 uA at tt, 0.138 uA at ff_hot (off bench) |
 | vss | ground | 0 V | substrate and every return |
 
 Inner nodes at tt (ss_cold, ss_hot, ff_hot): fold nodes 1.77 V (1.68, 1.68, 1.85), IF nodes
@@ -54,7 +54,7 @@ Inner nodes at tt (ss_cold, ss_hot, ff_hot): fold nodes 1.77 V (1.68, 1.68, 1.85
 | Temperature | -20 | 27 | 85 | C |
 | RF frequency | 3.1 | | 5.0 | GHz |
 | IF frequency | DC | | 264 | MHz |
-| LO amplitude, from 50 ohm a side | | 600 | | mVpp differential |
+| LO amplitude, from 50 ohm a side | 500 | 600 | | mVpp differential |
 | RF source impedance | | 100 | | ohm differential |
 | Load on each output | | 1 | | pF |
 
@@ -75,75 +75,82 @@ differential IF at the outputs over the differential RF at the pins.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | RF 4.000 GHz, IF 10 MHz (mix) | >= 5 dB at tt | 10.88 | 12.97 | 10.96 | 8.25 | extracted |
-| Conversion gain | RF 5.000 GHz, IF 10 MHz (conv) | >= 5 dB | 9.39 | 11.53 | 9.04 | 6.73 | extracted |
-| Conversion gain, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lv) | >= 5 dB | | | | 6.34 | extracted |
-| Gain variation | RF 3.1 to 5.0 GHz, IF 10 MHz (flat) | <= 2 dB at tt | 1.49 | 1.47 | 1.92 | 1.52 | extracted; ss_cold, ss_hot, ff_hot from `make curves` |
-| Gain at IF 264 MHz less gain at IF 10 MHz | RF 5.000 GHz, LO 4.736 and 4.990 GHz (conv) | <= 3 dB | 0.52 | 0.94 | 1.38 | 0.21 | extracted |
-| IIP3 | tones 4.000 and 4.010 GHz, LO 3.950 GHz, available power of the 100 ohm source | >= -10 dBm | -6.93 | -6.64 | -5.77 | -6.77 | model |
-| IIP3, two-tone | the same, -35 and -30 dBm a tone (`make twotone`) | - | -6.82 | -6.55 | not run | -7.04 | extracted |
-| Input 1 dB compression | RF 4 GHz, from the model's cubic | - | -16.6 | -16.3 | -15.3 | -16.4 | model (dBm) |
-| Model against transistors | gain at RF 4.000 GHz, abs(model - transistor) (model_check) | <= 0.5 dB | 0.072 | 0.074 | 0.044 | 0.069 | model and extracted |
-| IF bandwidth | -3 dB from IF 10 MHz, RF 4 GHz | - | 409 | 374 | 326 | 452 | model (MHz) |
-| Offset sigma | LO 4.0 GHz, no RF, 30 mismatch samples (offset) | <= 5 mV at tt | 3.42 | | | | extracted |
-| Offset sigma | LO 3.1 and 5.0 GHz (own rows offset_lo31, offset_lo50) | <= 5 mV at tt | 3.82, 3.83 | | | | extracted |
-| Offset sigma | from sizes and the kit's mismatch coefficients | - | 3.99 | 4.33 | 3.87 | 3.66 | model (mV) |
-| CMFB phase margin | loop broken between vcs_o and vcs (cmfb) | >= 50 deg | 85.4 | 85.6 | 85.8 | 85.9 | extracted |
-| CMFB phase margin, fast and cold | ff, 1.89 V, -20 C (cmfb_pm_fc) | >= 50 deg | | | | 84.9 | extracted |
-| CMFB unity gain | | - | 6.1 | 5.8 | 4.6 | 5.8 (8.1 at -20 C) | extracted (MHz) |
+| Conversion gain | RF 4.000 GHz, IF 10 MHz (mix) | >= 5 dB at tt | 11.24 | 13.33 | 11.34 | 8.59 | extracted |
+| Conversion gain | RF 5.000 GHz, IF 10 MHz (conv) | >= 5 dB | 9.90 | 12.00 | 9.60 | 7.26 | extracted |
+| Conversion gain, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lv) | >= 5 dB | | | | 6.87 | extracted |
+| Conversion gain, LO 500 mVpp, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lo500) | >= 5 dB | | | | 5.46 | extracted |
+| Gain change with the LO level | 500 and 800 mVpp against 600 mVpp, RF 5 GHz (`make losweep`) | - | -1.20, +1.51 | | | -1.41, +1.88 at 1.71 V | extracted (dB) |
+| Gain variation | RF 3.1 to 5.0 GHz, IF 10 MHz (flat) | <= 2 dB at tt | 1.35 | 1.33 | 1.74 | 1.34 | extracted; ss_cold, ss_hot, ff_hot from `make curves` |
+| Gain at IF 264 MHz less gain at IF 10 MHz | RF 5.000 GHz, LO 4.736 and 4.990 GHz (conv) | <= 3 dB | 0.53 | 0.96 | 1.41 | 0.22 | extracted |
+| IIP3 | tones 4.000 and 4.010 GHz, LO 3.950 GHz, available power of the 100 ohm source | >= -10 dBm | -7.29 | -6.96 | -6.20 | -7.33 | model |
+| IIP3, two-tone | the same, -35 and -30 dBm a tone (`make twotone`) | - | -7.21 | -6.88 | not run | -7.42 | extracted |
+| Input 1 dB compression | RF 4 GHz, from the model's cubic | - | -16.8 | -16.5 | -15.5 | -16.8 | model (dBm) |
+| Model against transistors | gain at RF 4.000 GHz, abs(model - transistor) (model_check) | <= 0.5 dB | 0.071 | 0.074 | 0.044 | 0.065 | model and extracted |
+| IF bandwidth | -3 dB from IF 10 MHz, RF 4 GHz | - | 409 | 373 | 326 | 452 | model (MHz) |
+| Offset sigma | LO 4.0 GHz, no RF, 30 mismatch samples (offset) | <= 5 mV at tt | 3.96 | | | | extracted |
+| Offset sigma | LO 3.1 and 5.0 GHz (own rows offset_lo31, offset_lo50) | <= 5 mV at tt | 4.51, 4.26 | | | | extracted |
+| Offset sigma | from sizes and the kit's mismatch coefficients | - | 3.99 | 4.33 | 3.87 | 3.65 | model (mV) |
+| CMFB phase margin | loop broken between vcs_o and vcs (cmfb) | >= 50 deg | 86.2 | 86.3 | 86.6 | 86.7 | extracted |
+| CMFB phase margin, fast and cold | ff, 1.89 V, -20 C (cmfb_pm_fc) | >= 50 deg | | | | 85.8 | extracted |
+| CMFB unity gain | | - | 6.1 | 5.7 | 4.6 | 5.8 (8.1 at -20 C) | extracted (MHz) |
 | IF common mode less vref | operating point (own row cmfb_cm) | within 20 mV | -0.3 | -2.2 | 0.0 | 2.1 | extracted (mV) |
-| Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.363 | 0.469 | 0.449 | 0.367 | extracted |
-| Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off; `signoff sim`) | <= 1 uA | 0.011 | 0.012 | 0.013 | 0.142 | extracted (uA) |
-| Start-up from en | en rises from a settled off state, counted from its edge, same test as startup (wake; `signoff sim`) | <= 1 us | 0.370 | 0.458 | 0.458 | 0.385 | extracted |
+| Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.363 | 0.471 | 0.451 | 0.365 | extracted |
 | Start-up on a 100 us ramp | supply current and IF common mode settled, from the ramp's start (`make ramp`) | - | 90.7 | 91.5 | 91.7 | 90.3 | extracted (us) |
+| Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off, own row off_current) | <= 1 uA | 0.007 | 0.007 | 0.009 | 0.138 | extracted (uA) |
+| Start-up from en | en rises from a settled off state, counted from its edge, the startup bench's test (wake, own row wake) | <= 1 us | 0.373 | 0.463 | 0.461 | 0.384 | extracted |
+| Return after ten en cycles | IF common mode and supply current against the first operating point (`make toggle`) | - | -0.06 mV, 0.002% | 0.03 mV, -0.001% | -0.13 mV, 0.005% | -0.03 mV, 0.001% | extracted |
 | Supply power | LO on, mean over 200 to 300 ns (mix) | <= 12 mW at tt | 6.88 | 5.96 | 5.74 | 8.16 | extracted |
-| DSB noise figure | IF 10 MHz, estimate from .noise (noise) | <= 12 dB, stretch | 11.0 | 9.7 | 12.2 | 12.7 | model |
-| LO-to-RF isolation | LO 5 GHz, differential (iso) | >= 40 dB, stretch | 101.7 | 102.2 | 100.5 | 101.3 | extracted |
-| I_pair source V_SD | LO on (own row src_headroom) | >= 0.2 V | 0.376 | 0.328 | 0.378 | 0.455 | extracted |
+| DSB noise figure | IF 10 MHz, estimate from .noise (noise) | <= 12 dB, stretch | 9.9 | 9.0 | 11.4 | 11.2 | model |
+| LO-to-RF isolation | LO 5 GHz, differential (iso) | >= 40 dB, stretch | 101.2 | 101.7 | 99.9 | 100.8 | extracted |
+| I_pair source V_SD | LO on (own row src_headroom) | >= 0.2 V | 0.377 | 0.328 | 0.378 | 0.455 | extracted |
 | Tail's common source | LO on (own row tail_headroom) | >= 0.3 V | 0.408 | 0.361 | 0.377 | 0.469 | extracted |
 
-The DSB noise figure misses the stretch limit of 12 dB at ss_hot and ff_hot. It gates nothing and
-stands on signoff/pending. The two-tone run was not made at ss_hot, where the model reads
--5.77 dBm. The crossings (fast-cold, fast and hot at 1.71 V, passives against transistors) are
-in doc/records.md: every row holds at each, the lowest gain at 5 GHz being 6.34 dB at ff, 1.71 V,
-85 C, passives low.
+Every row holds at every corner it names, and the noise figure now meets its stretch limit too.
+The LO level moves the gain at tt by more than the 1 dB that was aimed at, and the offset rows
+at LO 3.1 and 5.0 GHz read over the 4 mV kept before this step (their limit is 5 mV); both stand
+on signoff/pending with their attempts (doc/design-notes.md, Margin at low LO drive). The
+two-tone run was not made at ss_hot, where the model reads -6.20 dBm. The crossings (fast-cold,
+fast and hot at 1.71 V, passives against transistors) are in doc/records.md: every row holds at
+each, the lowest gain at 5 GHz being 6.87 dB at ff, 1.71 V, 85 C, passives low (5.46 dB there
+with the LO at 500 mVpp).
 
 The drawn core's own configuration, signoff/jolmix_core.toml, ends SIGNOFF PASS: zero DRC errors
-in KLayout and Magic, LVS matched, and core_cmfb_pm 85.4 to 85.9 deg at tt, ss_cold and ff_hot.
+in KLayout and Magic, LVS matched, and core_cmfb_pm 86.2 to 86.7 deg at tt, ss_cold and ff_hot.
 The planted faults are caught: the start-up leg cut fails the startup row at every corner, the
-loads drawn at twice their length put the model's IIP3 at -10.4 to -11.5 dBm, and a switch's drain
-strapped to the wrong IF node fails LVS. The start-up leg's series switch removed puts the off
-current at 2.39 uA at tt, 1.51 at ss_hot and 5.47 at ff_hot (0.19 at ss_cold), which fails the
-off_current row (off bench with the patch applied to a copy, `signoff sim`).
+loads drawn at twice their length put the model's IIP3 at -11.4 to -12.2 dBm, the pair sources'
+gate line vcs left without its off switch puts the off current at 347 to 499 uA, and a switch's
+drain strapped to the wrong IF node fails LVS.
 
 ### Model against transistors
 
 | Corner | Gain at 4 GHz, model (dB) | Gain at 4 GHz, transistors (dB) | IIP3, model (dBm) | IIP3, two-tone (dBm) |
 |---|---|---|---|---|
-| tt | 10.81 | 10.88 | -6.93 | -6.82 |
-| ss_cold | 12.89 | 12.97 | -6.64 | -6.55 |
-| ss_hot | 10.91 | 10.96 | -5.77 | not run |
-| ff_hot | 8.18 | 8.25 | -6.77 | -7.04 |
+| tt | 11.17 | 11.24 | -7.29 | -7.21 |
+| ss_cold | 13.25 | 13.33 | -6.96 | -6.88 |
+| ss_hot | 11.30 | 11.34 | -6.20 | not run |
+| ff_hot | 8.53 | 8.59 | -7.33 | -7.42 |
 
-The model's parts at tt: gm 6.41 mS, fold division +2.01 dB (the tank is still inductive in the
-band, so C_f carries circulating current), k_sw 0.358 with a commutation of 0.585 against the
-ideal 0.637, R_L 1294 ohm and C_IF 179 fF with the LO on, the followers -0.65 dB with a pole at
-583 MHz. Its intercepts referred to the input at tt are +2.2 dBm for the transconductor, -6.3 dBm
-for the quad and +15.1 dBm for the followers. The quad's starvation dominates, as the plan
-expects. The offset terms at tt are 3.54 mV from the quad, 0.56 mV from the loads and 1.77 mV
-from the buffer. The noise figure's parts at tt, as shares of F - 1 = 11.6: transconductor,
-chokes and pair sources 5.74, gate resistors 3.19, switches 1.62, IF side 1.03, the LO's 3rd and
-5th harmonics 0.02.
+The model's parts at tt: gm 6.40 mS, fold division +2.13 dB (the tank is still inductive in the
+band, so C_f carries circulating current), k_sw 0.370 with a commutation of 0.587 against the
+ideal 0.637, R_L 1290 ohm and C_IF 180 fF with the LO on, the followers -0.65 dB with a pole at
+583 MHz. Its intercepts referred to the input at tt are +2.2 dBm for the transconductor, -6.8 dBm
+for the quad and +14.8 dBm for the followers. The quad's starvation dominates, as the plan
+expects. The offset terms at tt are 3.53 mV from the quad, 0.56 mV from the loads and 1.77 mV
+from the buffer. The noise figure's parts at tt, as shares of F - 1 = 8.84: transconductor,
+chokes and pair sources 5.65, switches 1.49, IF side 0.95, gate resistors 0.74 (3.19 before they
+went from 20 to 92 kohm), the LO's 3rd and 5th harmonics 0.02.
 
 ## Typical curves
 
 The plots are drawn by tools/plots.py (`python3 tools/plots.py`) from the run above and the
-recorded runs (`make twotone`, `make curves`, `make ramp`). The files are generated and committed
-with their generator.
+recorded runs (`make twotone`, `make curves`, `make ramp`, `make losweep`). The files are
+generated and committed with their generator.
 
 ![Gain against RF at each corner: extracted points (make curves), model lines](gain_rf.png)
 
 ![Gain against IF at RF 5 GHz: extracted points at 10 and 264 MHz (conv), model lines](gain_if.png)
+
+![Gain at RF 5 GHz against the LO level at tt, tt at 1.71 V and ff_hot at 1.71 V (make losweep), extracted](gain_lo.png)
 
 ![Two-tone: extracted tone and IM3 at -35 and -30 dBm a tone (make twotone), model lines through the low level's tone](twotone.png)
 
@@ -153,7 +160,7 @@ with their generator.
 
 ![Supply current after a 10 ns step (startup) and during a 100 us ramp (make ramp)](startup.png)
 
-![The drawn core, 140 x 243 um (layout/png_core.py from build/layout/jolmix_core.gds)](jolmix_core_layout.png)
+![The drawn core, 141 x 239 um (layout/png_core.py from build/layout/jolmix_core.gds)](jolmix_core_layout.png)
 
 ## Operation
 
@@ -174,7 +181,7 @@ which leaves the tail's common source at 0.36 V or more.
 Each fold node is held at the supply by a 10 nH choke with 31.4 ohm in series (Q of 8 at
 4 GHz). The chokes carry the transconductor's current and sit outside the drawn core. The node's
 capacitance (the transconductor's drain, C_f's bottom plate and, through C_f, the pair) resonates
-with the choke, and the pair's input resistance damps it, so the gain varies by 1.5 dB over
+with the choke, and the pair's input resistance damps it, so the gain varies by 1.35 dB over
 3.1 to 5.0 GHz at tt.
 
 ### Switching quad
@@ -346,7 +353,7 @@ build/layout/jolmix_core.gds, which is never committed. Devices come from the ki
 and are wired with straight metal. The transconductor pair is interdigitated with dummies. The
 switch row is common-centroid (A1 B2 A2 B1 B1 A2 B2 A1, the pair sources at its ends), with C_f
 under it so the sa/sb straps stay short. The loads are common-centroid with dummies, the DDA
-pairs common-centroid, and every group has its guard ring. The cell is 140 x 243 um.
+pairs common-centroid, and every group has its guard ring. The cell is 141 x 239 um.
 
 Extraction (capacitance only) adds about 46 fF to each pair's common source, 8 fF to each fold
 node strap and 62 fF to each IF node. Against the schematic with estimated wire loads it costs
@@ -367,13 +374,14 @@ measure.py turns a deck's waveforms into figures.
 | startup | t_start_us, i_final_ma, i_leg_ua | 10 ns supply step from 0 V, LO and RF at 0 |
 | off | i_off_ua, v_out_mv, c_en_ff | en falls at 50 ns from the on state, LO and RF at 0; means over 18 to 20 us (gear) |
 | wake | t_start_us, i_final_ma, t_cm_us | en rises at 500 ns from the off state, LO and RF at 0; startup's test from the edge (--t0) |
-| toggle | d_cm_mv, d_i_pct | recorded later: en 1 us off, 2 us on, ten times; the last 0.5 us of the first and last on periods |
+| toggle | d_cm_mv, d_i_pct | recorded (`make toggle`): en 1 us off, 2 us on, ten times, LO and RF at 0; the first 0.5 us (from the operating point) against 1.5 to 2 us after the last wake |
 | iso | lo_rf_db | LO 5 GHz, RF sources at 0 V |
 | noise | nf_dsb_db and its parts | command: model/noise.py |
 | model | iip3_dbm, p1db_dbm, gain_4g_db, bw_mhz, vos_sigma_mv, nf_dsb_db and every part | command: model/jolmix_model.py |
 | model_check | err_db, err_signed_db | command: model/jolmix_model.py check |
 | twotone | iip3_dbm, im3_slope | recorded (`make twotone CORNER=...`): tones at 4.000 and 4.010 GHz, LO 3.950 GHz, IM3 at 40 and 70 MHz |
 | ramp | t_start_us, i_final_ma | recorded (`make ramp`): 100 us supply ramp |
+| conv over LO levels | gain_db | recorded (`make losweep`): the conv bench at 300 to 900 mVpp, at tt and at ff_hot 1.71 V |
 | op | DC levels | recorded (`make op`) |
 | pairs | each pair's DC current | recorded (`make pairs`), schematic, 30 samples |
 

@@ -210,6 +210,11 @@ the extraction.
 - Fix: none needed for the rows: every one holds on the extracted core, gain_5g with 1.7 dB and
   gain_5g_lv with 1.3 dB of margin.
 
+## Margin at low LO drive
+
+The attempts below ran in copies of the tree, one bench at one corner (`signoff sim`), on the
+extracted core unless they say schematic.
+
 ### Gain at 5 GHz with a 500 mVpp LO had 0.06 dB of margin at ff, 1.71 V
 - Seen: conv at ff_hot, 1.71 V, alo=0.125 (500 mVpp): 4.94 dB against the 5 dB row, the aim
   5.3 dB; 8.19 dB at tt, 1.2 dB under the 600 mVpp figure. Flatness 1.92 dB at ss_hot.
@@ -240,6 +245,60 @@ the extraction.
 - Open: the LO level still moves the gain at tt by -1.20 and +1.51 dB at 500 and 800 mVpp
   against 600 mVpp (aim within 1 dB), as before: C_f does not touch the commutation. Switch
   width, its lever, was tried here for the gain at 500 mVpp only (attempts 4 and 5).
+
+### The LO level moves the gain at tt by more than 1 dB
+- Seen: `make losweep` before the switch change (C_f 1.2 pF, switches W=80 L=0.15): conv at 5 GHz
+  at tt 8.69, 9.89 and 11.40 dB at 500, 600 and 800 mVpp, -1.20 and +1.51 dB against 600 mVpp
+  (design target within 1 dB).
+- Cause: the switches sit in moderate inversion and commutate softly at the sine LO's peak, and
+  during the overlap of a pair's switches their output resistance shunts the IF node (1.29 kohm
+  with the LO on against R_L 1.79 kohm); the overlap, and so the shunt, follows the LO level.
+- Attempts (`signoff sim` conv at tt, 500 / 600 / 800 mVpp, each against the baseline of its own
+  netlist; schematic baseline 10.16 / 11.32 / 12.68 dB, -1.16 / +1.36 dB):
+  1. A PMOS cascode a side between the switch drains and the IF node (W=40 L=0.15, gate on vss),
+     schematic only: 12.14 / 13.02 / 13.97 dB, -0.88 / +0.95 dB, within the target; but the
+     offset sigma rose 12 to 17% on the same samples (3.68 / 4.52 / 3.51 mV at LO 4.0 / 3.1 /
+     5.0 GHz, schematic). With R_L cut to 1.43 kohm to give the gain back: -1.00 / +1.10 dB and
+     3.62 / 4.22 / 3.52 mV. With the switches at L=0.18 too: -0.80 / +0.85 dB (offset not run).
+     Not drawn.
+  2. Switch length 0.18 um at W=80, extracted: 10.29 / 11.28 / 12.47 dB, -1.00 / +1.19 dB; 7.75 dB
+     at ff_hot, 1.71 V, 500 mVpp; model IIP3 -5.85 dBm at tt; but the offset bench read 4.67 and
+     5.56 mV at LO 4.0 and 3.1 GHz, while the model's offset terms fell (3.74 against 3.99 mV):
+     a term outside the model's offset parts grows with the longer switch. 0.20 um: -0.96 /
+     +1.15 dB.
+  3. I_pair cut by a fifth (R_L 2.2 kohm), schematic: -1.11 / +1.30 dB: a lower current density
+     hardly sharpens the commutation at these levels, and it costs IIP3.
+  4. Switches W=100 L=0.18 (next section, attempt 4), extracted: 8.91 / 9.95 dB at 500 / 600 mVpp
+     at tt and 1.71 V, -1.04 dB; but the flatness at tt rose to 2.47 dB.
+- Open: the target is missed, -1.20 and +1.51 dB at tt (the LO sweep in doc/records.md), and
+  stands on signoff/pending. The cascodes of attempt 1 meet it on the schematic; drawing them
+  needs the offset back first (next section), since they raise it by 12 to 17%.
+
+### The offset rows read 3.96, 4.51 and 4.26 mV after C_f and the gate resistors changed
+- Seen: `make test` with C_f 1.2 pF, 92 kohm gate resistors and the power-down switches: offset
+  sigma 3.96, 4.51 and 4.26 mV at LO 4.0, 3.1 and 5.0 GHz (30 samples, tt, extracted), against
+  3.42, 3.82 and 3.83 mV before; the row's limit is 5 mV, and this step set out to keep 4 mV.
+- Cause: mostly a new draw. The mismatch samples follow the netlist's device order, and a
+  changed layout extracts in another order, so each layout draws anew and a 30-sample sigma
+  scatters by about 13%. On the schematic, where C_f's size leaves the order alone, LO 3.1 GHz
+  read 3.74 mV with C_f 2.07 pF and 3.85 mV with 1.2 pF on the same samples (+3%). The model's
+  terms at tt are 3.54 mV from the quad, 0.56 from the loads and 1.77 from the buffer.
+- Attempts (`signoff sim` offset, tt, 30 samples, extracted):
+  1. Followers at four times the area (lvt W=450 L=0.7): 4.40 mV at LO 3.1 GHz, but if_dev 4.43
+     dB at ss_hot (limit 3) and the outputs 0.12 V higher.
+  2. Followers at twice the area (lvt W=320 L=0.5): 4.43 mV at LO 3.1 GHz: the buffer's share is
+     too small to matter.
+  3. Switches W=120 L=0.18 (1.8 times the area): 4.64 mV at LO 3.1 GHz; conv 6.06 dB at ff_hot,
+     1.71 V, 500 mVpp and 9.79 dB at tt; if_dev 2.26 dB at ss_hot.
+  4. Switches W=100 L=0.18 (1.5 times the area; the longer channel also raises the output
+     resistance while a pair's switches overlap): 3.49, 3.72 and 4.10 mV at LO 4.0, 3.1 and
+     5.0 GHz and 6.46 dB at ff_hot, 1.71 V, 500 mVpp, but `make test` failed the flatness row at
+     tt (2.47 dB: the switches' capacitance moves the tank's peak down) and the model's IM3 at
+     ss_hot grew 3.65 dB/dB, which it rejects as not third order. Withdrawn.
+- Open: the rows hold at 5 mV; the 4 mV kept before this step is missed at LO 3.1 and 5.0 GHz
+  and stands on signoff/pending. The switch area, the lever, costs the tank's capacitance, and
+  a term outside the model's offset parts grows with the switch length (previous section,
+  attempt 2).
 
 ## Model
 
