@@ -79,6 +79,7 @@ differential IF at the outputs over the differential RF at the pins.
 | Conversion gain | RF 5.000 GHz, IF 10 MHz (conv) | >= 5 dB | 9.90 | 12.00 | 9.60 | 7.26 | extracted |
 | Conversion gain, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lv) | >= 5 dB | | | | 6.87 | extracted |
 | Conversion gain, LO 500 mVpp, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lo500) | >= 5 dB | | | | 5.46 | extracted |
+| Conversion gain, LO 500 mVpp | RF 5.000 GHz, IF 10 MHz (`signoff sim` conv at alo=0.125; ss_cold from `make crossings`) | - | 8.69 | 10.98 | 8.47 | 5.84 (5.46 at 1.71 V) | extracted (dB) |
 | Gain change with the LO level | 500 and 800 mVpp against 600 mVpp, RF 5 GHz (`make losweep`) | - | -1.20, +1.51 | | | -1.41, +1.88 at 1.71 V | extracted (dB) |
 | Gain variation | RF 3.1 to 5.0 GHz, IF 10 MHz (flat) | <= 2 dB at tt | 1.35 | 1.33 | 1.74 | 1.34 | extracted; ss_cold, ss_hot, ff_hot from `make curves` |
 | Gain at IF 264 MHz less gain at IF 10 MHz | RF 5.000 GHz, LO 4.736 and 4.990 GHz (conv) | <= 3 dB | 0.53 | 0.96 | 1.41 | 0.22 | extracted |

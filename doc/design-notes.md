@@ -431,9 +431,9 @@ the off and wake benches on the extracted core (the bias and buffer schematic).
 - Fix: L=0.35, W=40 (the same 0.2 kohm on): 0.142 uA at ff_hot.
 
 ### Each off switch, checked by leaving it out
-Off bench, i_off_ua at tt and ff_hot, the final circuit less one switch (a series switch is
-shorted): none 0.011 / 0.142; XMSE 2.39 / 5.47; XMSD 0.011 / 61.1; XOCS 415 / 486; XLOE 47.9 /
-67.6; XOA 1.25 / 0.25; XOBT 0.080 / 0.946; XOBP 0.104 / 0.250 (outputs at 0.1 mV); XONG 0.017 /
+Off bench, i_off_ua at tt and ff_hot, the circuit less one switch (a series switch is shorted;
+run with the 20 kohm gate resistors): none 0.011 / 0.142; XMSE 2.39 / 5.47; XMSD 0.011 / 61.1;
+XOCS 415 / 486; XLOE 47.9 / 67.6; XOA 1.25 / 0.25; XOBT 0.080 / 0.946; XOBP 0.104 / 0.250 (outputs at 0.1 mV); XONG 0.017 /
 0.148; XOPCC 0.013 / 0.142; XOPC 0.011 / 0.142; XOLO 0.011 / 0.141 (needed for the wake, above);
 XOP and XON 0.011 / 0.142 (outputs at 41 uV and 0.2 uV: the followers carry them down slowly).
 - XOPC changes nothing here because the keeper XMSK holds pc once vcm falls; it stays so that
@@ -441,3 +441,6 @@ XOP and XON 0.011 / 0.142 (outputs at 41 uV and 0.2 uV: the followers carry them
 - The pull-down on vbc was dropped: it changed nothing at tt or ff_hot (0.0120 and 0.401 uA with
   it, 0.0120 and 0.400 without, before XLOE's change), because vbc's own load takes it down and
   the tail's lower device is off with vbt.
+- The planted fault leaves XOCS out (tests/faults/vcs_off_switch_missing.patch): with the switch
+  gates at vss, the pair sources that vcs leaves on drive the IF loads, 347 to 499 uA in `make
+  test`. Leaving XMSE out was the first candidate, but it read only 0.19 uA at ss_cold.
