@@ -153,19 +153,10 @@ def hierarchy(path):
     return words[1:-1] if len(words) > 1 else [words[0]]
 
 
-def subckt_ports(path, subckt):
-    """The port names of one subcircuit in a SPICE file, in lower case."""
-    for line in pathlib.Path(path).read_text().split("\n"):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
-            return {word.lower() for word in words[2:] if "=" not in word}
-    raise spice.ModelError(f"{path}: no subcircuit {subckt}")
-
-
 def quad_devices():
     """The quad's instances and ports from ip/jolmix_quad.spice."""
     path = spice.ROOT / "ip" / "jolmix_quad.spice"
-    return offset.instances(path, "jolmix_quad"), subckt_ports(path, "jolmix_quad")
+    return offset.instances(path, "jolmix_quad"), offset.ports(path, "jolmix_quad")
 
 
 def gate_chains(devices, gates, ports=frozenset()):
@@ -215,7 +206,7 @@ def extracted_roles(netlist):
     devices = offset.instances(netlist, "jolmix_core")
     switch_gates = {node.lower() for nodes, _, _ in devices.values() for node in nodes
                     if re.fullmatch(r"xquad_g[ab][12]", node.lower())}
-    ports = subckt_ports(netlist, "jolmix_core")
+    ports = offset.ports(netlist, "jolmix_core")
     chained = {name for names, _ in gate_chains(devices, switch_gates, ports).values() for name in names}
     for name, (nodes, model, _) in devices.items():
         nodes = [node.lower() for node in nodes]

@@ -17,21 +17,36 @@ KIT_COEFFICIENTS = {
 }
 
 
-def instances(path, subckt):
-    """Instance lines of one subcircuit in a SPICE file: name -> (nodes, model, params in um)."""
+def subckt_lines(path, subckt):
+    """One subcircuit of a SPICE file as lines, its .subckt header first, continuation lines joined;
+    empty when the file has no such subcircuit."""
     lines, inside = [], False
     for raw in pathlib.Path(path).read_text().split("\n"):
         line = raw.strip()
         if re.match(rf"(?i)^\.subckt\s+{re.escape(subckt)}\b", line):
             inside = True
+            lines = [line]
         elif re.match(r"(?i)^\.ends\b", line):
             inside = False
-        elif inside and line.startswith("+") and lines:
+        elif inside and line.startswith("+"):
             lines[-1] += " " + line[1:]
         elif inside and line and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def ports(path, subckt):
+    """The port names of one subcircuit in a SPICE file, in lower case."""
+    lines = subckt_lines(path, subckt)
+    if not lines:
+        raise spice.ModelError(f"{path}: no subcircuit {subckt}")
+    return {word.lower() for word in lines[0].split()[2:] if "=" not in word}
+
+
+def instances(path, subckt):
+    """Instance lines of one subcircuit in a SPICE file: name -> (nodes, model, params in um)."""
     found = {}
-    for line in lines:
+    for line in subckt_lines(path, subckt)[1:]:
         words = line.split()
         if not words[0].lower().startswith("x"):
             continue

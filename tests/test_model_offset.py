@@ -74,6 +74,15 @@ def test_instances_reads_continuations(tmp_path):
         offset.instances(path, "other")
 
 
+def test_ports_read_a_continued_header(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt other x\n.ends\n.subckt cell A b\n+ c\nXR1 A b res\n.ends\n")
+    assert offset.ports(path, "cell") == {"a", "b", "c"}
+    assert list(offset.instances(path, "cell")) == ["xr1"]
+    with pytest.raises(spice.ModelError):
+        offset.ports(path, "missing")
+
+
 def kit(tmp_path, text):
     (tmp_path / "models_global.spice").write_text(text)
     header = tmp_path / "header.spice"
