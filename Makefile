@@ -7,19 +7,36 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sim test unit layout layout-png signoff gmid twotone pairs crossings ramp curves op losweep toggle clean
+.PHONY: all sim test unit layout layout-png signoff rtl gmid twotone pairs crossings ramp curves op losweep toggle iip2 iip2sens ctrl flow trim hop clean
 
 all: sim
 
-BENCHES := mix conv flat cmfb startup off wake iso noise model model_check
+BENCHES := mix conv flat cmfb startup off wake iso dac_fs hop noise model model_check
 
-sim: layout
+sim: layout rtl
 	@mkdir -p build; echo "At $(CORNER), extracted core with the chokes, buffer and bias as schematic (signoff sim, one bench at a time; logs in build/sim-BENCH.log)"; \
 	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) > build/sim-$$bench.log 2>&1 || { cat build/sim-$$bench.log; exit 1; }; \
 	  tail -n +3 build/signoff/jolmix.sim.$$bench/spec/table.md; \
 	done
+
+# the control logic with the benches' wrapper, for d_cosim (ngspice's ivlng runs the .vvp)
+RTL := $(wildcard rtl/*.sv)
+IVERILOG := iverilog -g2012 -s cosim_ctrl
+
+rtl: build/rtl/trim.vvp build/rtl/hop.vvp
+
+# trim: one sample a decision, one clock of settling (the shortest that the logic offers), at
+# 100 MHz, where the flow closes timing: less settling a decision than at the 66 MHz of use
+build/rtl/trim.vvp: benches/cosim_ctrl.sv $(RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -P cosim_ctrl.samples=0 -P cosim_ctrl.settle=0 -P cosim_ctrl.clock_period=10.0 -o $@ benches/cosim_ctrl.sv $(RTL)
+
+# hop: band 0 at +127 and band 1 at -127, no search
+build/rtl/hop.vvp: benches/cosim_ctrl.sv $(RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -P cosim_ctrl.search=0 -P cosim_ctrl.band0_code=127 -P cosim_ctrl.band1_code=255 -o $@ benches/cosim_ctrl.sv $(RTL)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -32,7 +49,7 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/png_core.py build/layout/jolmix_core.gds doc/jolmix_core_layout.png
 
-signoff:
+signoff: rtl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 test:
@@ -74,8 +91,29 @@ losweep: layout
 toggle: layout
 	$(SIGNOFF) sim $(CONFIG) toggle --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/toggle
 
+# iip2 at every corner on 8 samples, and at tt with two tones of -23 dBm each (-28 dBm at the lower level)
+iip2: layout
+	$(SIGNOFF) sim $(CONFIG) iip2 --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/iip2
+	$(SIGNOFF) sim $(CONFIG) iip2 --corner tt --at atone=31.66m -j 4 --out build/records/iip2-23dbm
+
+iip2sens:
+	$(SIGNOFF) sim $(CONFIG) iip2_sens --corner tt --schematic --out build/records/iip2sens
+
+trim: layout rtl
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt -j 2 --out build/records/trim
+
+hop: layout rtl
+	$(SIGNOFF) sim $(CONFIG) hop --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/hop
+
 gmid:
 	$(PYTHON) tools/gmid.py --corner $(CORNER)
+
+# the trim control logic: its logic bench (RTL, Icarus) and its OpenROAD flow into build/flow
+ctrl:
+	$(PYTHON) benches/ctrl/run.py
+
+flow:
+	flow/flow.sh
 
 clean:
 	rm -rf build

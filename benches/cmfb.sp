@@ -10,6 +10,7 @@ xlp vdd fp jolmix_choke
 xln vdd fn jolmix_choke
 xcore rfp rfn lop lon fp fn ifp ifn vcs vcs_o vcm vbt vbc vbp vlo vref vdd 0 jolmix_core
 xbuf ifp ifn outp outn vbp enb vdd 0 jolmix_buf
+xtrim ifp ifn 0 0 0 0 0 0 0 0 vdd 0 vcs jolmix_trim
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 Vi vcs vcs_o dc 0 ac 1

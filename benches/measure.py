@@ -104,6 +104,30 @@ def intercept(levels, tones, im3):
     return each, slope, (sum(each) / 2 if valid else None)
 
 
+def dbm(emf):
+    """Available power of a 100 ohm differential source of peak EMF emf, in dBm."""
+    if emf == 0:
+        raise MeasureError("a zero amplitude has no power")
+    return 10 * math.log10(emf ** 2 / (8 * 100) / 1e-3)
+
+
+def im2(columns, tones, if_tones, f_im2, t0, t1, path="data"):
+    """Second-order product of two RF tones at the IF: the DFT of v(outp)-v(outn) at f_im2, taken along
+    the phase of the tones' difference at the source (v(rsp)-v(rsn)) and referred to the source's EMF
+    through the tones' own gain. Returns (signed IM2 EMF, tone EMF, tone gain)."""
+    t = columns[next(iter(columns))]
+    out = column(columns, "v(outp)", path) - column(columns, "v(outn)", path)
+    emf = column(columns, "v(rsp)", path) - column(columns, "v(rsn)", path)
+    x = [dft(t, emf, f, t0, t1) for f in tones]
+    y = [dft(t, out, f, t0, t1) for f in if_tones]
+    if min(abs(v) for v in x + y) == 0:
+        raise MeasureError(f"{path}: a tone is missing at the source or the output")
+    gain = (abs(y[0]) / abs(x[0]) + abs(y[1]) / abs(x[1])) / 2
+    product = dft(t, out, f_im2, t0, t1)
+    along = abs(product) * math.cos(np.angle(product) - (np.angle(x[1]) - np.angle(x[0])))
+    return along / gain, (abs(x[0]) + abs(x[1])) / 2, gain
+
+
 def final_value(t, i, tail=0.05):
     """The mean of the last tail of the run."""
     return float(np.mean(i[t >= t[-1] - tail * (t[-1] - t[0])]))
@@ -167,6 +191,104 @@ def margins(freq, loop):
     return 10 ** x, 180 + math.degrees(np.interp(x, np.log10(freq), phase))
 
 
+def carry_codes(bits=7):
+    """The codes of a sign-magnitude binary DAC whose steps hold every step of its transfer: zero, the
+    end codes and, on each side, each carry 2^j - 1 to 2^j. By superposition of the bits' currents the
+    step from m to m + 1 is the carry of m's trailing ones."""
+    codes = {0, 2 ** bits - 1, -(2 ** bits - 1)}
+    for j in range(bits):
+        codes |= {2 ** j - 1, 2 ** j, -(2 ** j - 1), -(2 ** j)}
+    return sorted(codes)
+
+
+def transfer(codes, out, bits=7):
+    """A sign-magnitude DAC's transfer from its outputs at carry_codes() (or more codes):
+    lsb = (out(top) - out(-top)) / (2 top); each step between codes one apart over abs(lsb) (negative
+    where the transfer falls, so a reversed sign reads -1 a step); dnl = the largest abs(step - 1)."""
+    codes, out = np.asarray(codes, dtype=float), np.asarray(out, dtype=float)
+    whole = np.round(codes)
+    if len(codes) < 2 or np.any(np.abs(codes - whole) > 1e-6) or np.any(np.diff(whole) <= 0):
+        raise MeasureError("the codes are not whole numbers in rising order")
+    missing = sorted(set(carry_codes(bits)) - set(int(code) for code in whole))
+    if missing:
+        raise MeasureError(f"codes missing: {', '.join(str(code) for code in missing)}")
+    top = 2 ** bits - 1
+    at = {int(code): value for code, value in zip(whole, out)}
+    lsb = (at[top] - at[-top]) / (2 * top)
+    if lsb == 0:
+        raise MeasureError("the two end codes give the same output")
+    adjacent = np.diff(whole) == 1
+    steps = np.diff(out)[adjacent] / abs(lsb)
+    return {"lsb": lsb, "dnl": float(np.max(np.abs(steps - 1))), "step_min": float(np.min(steps))}
+
+
+def period_mean(t, v, period):
+    """Causal mean of v over the period before each sample, from t[0] + period on: over one LO
+    period it removes the LO and its harmonics. Exact for v linear between samples."""
+    if not period > 0:
+        raise MeasureError(f"period {period:g} s is not positive")
+    if t[-1] - t[0] < period:
+        raise MeasureError(f"the run of {t[-1] - t[0]:g} s is shorter than one period of {period:g} s")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    keep = t >= t[0] + period
+    start = t[keep] - period
+    k = np.clip(np.searchsorted(t, start, side="right") - 1, 0, len(t) - 2)
+    dt = start - t[k]
+    slope = (v[k + 1] - v[k]) / (t[k + 1] - t[k])
+    before = area[k] + dt * (v[k] + slope * dt / 2)
+    return t[keep], (area[keep] - before) / period
+
+
+def window_mean(t, v, t0, t1, period):
+    """Mean of v over [t0, t1], which must hold whole periods and lie inside the run."""
+    if not t1 > t0:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is empty or reversed")
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is outside the run [{t[0]:g}, {t[-1]:g}]")
+    cycles = (t1 - t0) / period
+    if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+        raise MeasureError(f"window of {t1 - t0:g} s is {cycles:.6g} periods, not a whole number")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum((vv[1:] + vv[:-1]) / 2 * np.diff(tt)) / (t1 - t0))
+
+
+def first_crossing(t, v, level):
+    """Time at which v first crosses level, either way, by linear interpolation."""
+    side = v > level
+    change = np.nonzero(side[1:] != side[:-1])[0]
+    if len(change) == 0:
+        raise MeasureError(f"no crossing of {level:g}")
+    k = change[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def hop(t, diff, t_edge, flo, band, full_scale, window):
+    """A full-scale sign flip of the IF DC at t_edge, from positive to negative. Returns the mean
+    before the edge and the final value (means over window, whole LO periods, before the edge and
+    at the run's end), and the time from the edge to the last moment that the mean over one LO
+    period is more than band from the final value. That time is None when the final value is
+    missing (the window's halves differ by a quarter of band or more, or the mean leaves the band
+    inside it) or the step is no sign flip of full_scale or more at each end."""
+    period = 1 / flo
+    if t_edge - window < t[0] or t_edge + window > t[-1] - window:
+        raise MeasureError(f"edge at {t_edge:g} s leaves no window of {window:g} s before it and after it")
+    before = window_mean(t, diff, t_edge - window, t_edge, period)
+    end = t[-1]
+    final = window_mean(t, diff, end - window, end, period)
+    half = window_mean(t, diff, end - window, end - window / 2, period) - window_mean(t, diff, end - window / 2, end, period)
+    tm, mean = period_mean(t, diff, period)
+    after = tm >= t_edge
+    outside = np.nonzero(after & (np.abs(mean - final) > band))[0]
+    t_back = float(tm[outside[-1] + 1]) if len(outside) and outside[-1] + 1 < len(tm) else None
+    settled = len(outside) == 0 or (t_back is not None and t_back <= end - window)
+    flip = before >= full_scale and final <= -full_scale
+    if abs(half) >= band / 4 or not settled or not flip:
+        return before, final, None
+    return before, final, (t_back - t_edge if len(outside) else 0.0)
+
+
 def emit(name, value):
     if value is not None and math.isfinite(value):
         print(f"{name} = {value:.6g}")
@@ -208,11 +330,26 @@ def main(argv=None):
     p.add_argument("--tones", type=float, nargs=2, required=True)
     p.add_argument("--im3", type=float, nargs=2, required=True)
     p.add_argument("--window", type=float, nargs=2, required=True)
+    p = sub.add_parser("iip2", help="at each level the IM2 product at F_IM2, signed along the phase of the tones' difference and referred to the source EMF (im2_low_uv, im2_uv), iip2 in the available power of each tone (iip2_low_dbm, iip2_dbm), the tones' gain from the EMF, and im2_slope between the levels")
+    p.add_argument("low")
+    p.add_argument("high")
+    p.add_argument("--tones", type=float, nargs=2, required=True)
+    p.add_argument("--if-tones", type=float, nargs=2, required=True)
+    p.add_argument("--im2", type=float, required=True)
+    p.add_argument("--window", type=float, nargs=2, required=True)
     p = sub.add_parser("iso", help="lo_rf_db = 20 log10(differential LO EMF over the DFT of v(rfp)-v(rfn) at F), and lo_rf_cm_db for the common mode")
     p.add_argument("file")
     p.add_argument("--f", type=float, required=True)
     p.add_argument("--window", type=float, nargs=2, required=True)
     p.add_argument("--emf", type=float, required=True)
+    p = sub.add_parser("dac", help="the trim's transfer from a file of code and out_mv columns, the carry codes or every code from -127 to 127: lsb_mv, dnl_lsb (the largest abs(DNL)) and step_min_lsb (the smallest step over abs(lsb_mv); > 0 is monotonic and rising)")
+    p.add_argument("file")
+    p = sub.add_parser("hop", help="band hop: initial_mv and final_mv (means over --window, whole LO periods, before band's edge and at the run's end), step_mv, and t_settle_ns from band's crossing of half of vdd to the last time that the mean of v(outp)-v(outn) over one LO period is more than --band from the final value; t_settle_ns only for a settled final value and a sign flip from at least +FS to at most -FS")
+    p.add_argument("file")
+    p.add_argument("--flo", type=float, required=True)
+    p.add_argument("--band", type=float, required=True, help="V")
+    p.add_argument("--full-scale-mv", type=float, required=True)
+    p.add_argument("--window", type=float, required=True)
     args = parser.parse_args(argv)
     try:
         if args.what == "gain":
@@ -270,6 +407,24 @@ def main(argv=None):
             emit("im3_slope", slope)
             emit("tone_slope", 20 * math.log10(tones[1] / tones[0]) / (args.dbm[1] - args.dbm[0]))
             emit("iip3_dbm", iip3)
+        elif args.what == "iip2":
+            levels = []
+            for path in (args.low, args.high):
+                levels.append(im2(load(path), args.tones, args.if_tones, args.im2, *args.window, path))
+            (e_low, a_low, g_low), (e_high, a_high, g_high) = levels
+            p_low, p_high = dbm(a_low), dbm(a_high)
+            if p_high - p_low < 3:
+                raise MeasureError(f"the levels are {p_low:.2f} and {p_high:.2f} dBm: the second must be 3 dB or more above the first")
+            emit("tone_low_dbm", p_low)
+            emit("tone_dbm", p_high)
+            emit("gain_low_db", 20 * math.log10(g_low))
+            emit("gain_db", 20 * math.log10(g_high))
+            emit("im2_low_uv", e_low * 1e6)
+            emit("im2_uv", e_high * 1e6)
+            if e_low != 0 and e_high != 0:
+                emit("iip2_low_dbm", 2 * p_low - dbm(e_low))
+                emit("iip2_dbm", 2 * p_high - dbm(e_high))
+                emit("im2_slope", 20 * math.log10(abs(e_high / e_low)) / (p_high - p_low))
         elif args.what == "iso":
             data = load(args.file)
             t = data[next(iter(data))]
@@ -279,6 +434,23 @@ def main(argv=None):
             common = (column(data, "v(rfp)", args.file) + column(data, "v(rfn)", args.file)) / 2
             leak_cm = abs(dft(t, common, args.f, *args.window))
             emit("lo_rf_cm_db", 20 * math.log10(args.emf / leak_cm) if leak_cm > 0 else None)
+        elif args.what == "dac":
+            data = load(args.file)
+            figures = transfer(column(data, "code", args.file), column(data, "out_mv", args.file))
+            emit("lsb_mv", figures["lsb"])
+            emit("dnl_lsb", figures["dnl"])
+            emit("step_min_lsb", figures["step_min"])
+        elif args.what == "hop":
+            data = load(args.file)
+            t = data[next(iter(data))]
+            diff = column(data, "v(outp)", args.file) - column(data, "v(outn)", args.file)
+            half_vdd = column(data, "v(vdd)", args.file) / 2
+            t_edge = first_crossing(t, column(data, "v(band0)", args.file) - half_vdd, 0.0)
+            before, final, settle = hop(t, diff, t_edge, args.flo, args.band, args.full_scale_mv * 1e-3, args.window)
+            emit("initial_mv", before * 1e3)
+            emit("final_mv", final * 1e3)
+            emit("step_mv", (final - before) * 1e3)
+            emit("t_settle_ns", settle * 1e9 if settle is not None else None)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

@@ -3,6 +3,6 @@ Rrfp rfp 0 50
 Rrfn rfn 0 50
 Rlop lop 0 50
 Rlon lon 0 50
-Xdut rfp rfn lop lon outp outn en vdd 0 jolmix
+Xdut rfp rfn lop lon outp outn en 0 0 0 0 0 0 0 0 vdd 0 jolmix
 Cloadp outp 0 1p
 Cloadn outn 0 1p

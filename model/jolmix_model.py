@@ -34,10 +34,12 @@ def write_curves(folder, rows):
 def model(corner):
     """Every figure of the model at the corner: the headline first, then each part's."""
     parameters = gain.measure(corner)
+    offset_parameters = offset.measure(corner)
     parts = {
         "gain": gain.figures(parameters),
         "linearity": linearity.figures(linearity.measure(corner)),
-        "offset": offset.terms(offset.measure(corner)),
+        "offset": offset.terms(offset_parameters),
+        "trim": offset.trim_terms(offset_parameters, parameters.r_l),
         "noise": noise.figures(noise.measure(corner)),
     }
     return combine(parts), curves(parameters)

@@ -19,6 +19,8 @@ F_IF = 10e6
 HARMONICS = (3, 5)
 PHASES = 24
 PARTS = ("rf", "harmonics", "switch", "gate_res", "lo", "if")
+# the trim dac at full code, where its units' noise reaches the if node
+TOP = offset.TOP.replace(spice.trim(0), spice.trim(127))
 
 
 def thermal(resistance, temp_k=T0):
@@ -240,7 +242,7 @@ def classifier(corner):
             return "source"
         if top in ("xlp", "xln"):
             return "rf"
-        if top == "xbuf":
+        if top in ("xbuf", "xtrim"):
             return "if"
         if top == "xbias":
             return "bias"
@@ -275,7 +277,7 @@ def transient_deck(corner):
     meas = "\n".join(f"meas tran m{k} avg v({net}) from=200n to=300n\necho \"mean_{key} = $&m{k}\""
                      for k, (key, net) in enumerate(nets))
     ga1, ga2 = means[7], means[8]
-    body = f"""{offset.TOP}{offset.drive(F_RF, 2.5e-3, F_LO_TRAN, 0.15)}
+    body = f"""{TOP}{offset.drive(F_RF, 2.5e-3, F_LO_TRAN, 0.15)}
 {spice.CONTROL}
 save v(outp) v(outn) v(rsp) v(rsn) v(rfp) v(rfn) {' '.join(f'v({net})' for net in means)}
 tran 2p 300n 0 10p
@@ -307,7 +309,7 @@ print all
 {transfer("vrfp", "hp", k)}
 {transfer("vrfn", "hn", k)}
 alter @vrfp[acmag] = 1""")
-    body = f"""{offset.TOP}{offset.drive(F_RF, 0, F_RF, 0, noisy=False)}
+    body = f"""{TOP}{offset.drive(F_RF, 0, F_RF, 0, noisy=False)}
 Iinjp 0 ifp dc 0 ac 0
 Iinjn ifn 0 dc 0 ac 0
 .control

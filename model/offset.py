@@ -161,6 +161,18 @@ def vos_total(*terms):
     return math.sqrt(sum(term ** 2 for term in terms))
 
 
+def trim_lsb(i_unit, r_if, a_buf):
+    """Output step (V) of one DAC unit: its current into one IF node moves the differential IF by
+    i_unit r_if, the followers pass a_buf of it."""
+    return i_unit * r_if * a_buf
+
+
+def trim_residual(lsb):
+    """Residual sigma (V) after a noiseless search: the last decision leaves abs(residual) under one
+    LSB, uniform, with the sign of the offset, so the residual spreads evenly over +-lsb."""
+    return lsb / math.sqrt(3)
+
+
 def sizes():
     """The sizes that set the offset, from the ip files' instance lines."""
     quad = instances(ROOT / "ip" / "jolmix_quad.spice", "jolmix_quad")
@@ -177,6 +189,9 @@ def sizes():
     loads_n = {name: value for name, value in pick(load, "xrl").items() if name.startswith("xrln")}
     if len(loads_p) != len(loads_n) or same_size(loads_p) != same_size(loads_n):
         raise spice.ModelError("the two load sides differ")
+    trim = instances(ROOT / "ip" / "jolmix_trim.spice", "jolmix_trim")
+    if "xdiode" not in trim:
+        raise spice.ModelError("ip/jolmix_trim.spice: no unit gate diode XDIODE")
     followers = {name: buf[name] for name in buf if buf[name][0][1].lower() in ("ifp", "ifn")}
     sources = {name: buf[name] for name in buf if buf[name][0][1].lower() == "vbp"}
     return {
@@ -185,6 +200,7 @@ def sizes():
         "load_segments": len(loads_p),
         "follower": same_size(followers),
         "source": same_size(sources),
+        "trim_diode": (trim["xdiode"][1], trim["xdiode"][2]["nf"]),
     }
 
 
@@ -219,6 +235,8 @@ def operating_deck(corner, size, f_lo=4e9, a_lo=0.15, stop=40e-9):
         for key, name, model, param in (
             ("gm_f", "xfp", follower, "gm"), ("gds_f", "xfp", follower, "gds"),
             ("gm_s", "xsp", source, "gm"), ("gds_s", "xsp", source, "gds"), ("id_f", "xfp", follower, "id")))
+    diode = size["trim_diode"][0]
+    probes += f"\nlet id_trim = {device('xtrim', 'xdiode', diode)}[id]\necho \"id_trim = $&id_trim\""
     body = f"""{TOP}{drive(4e9, 0, f_lo, a_lo)}
 .control
 set num_threads=1
@@ -250,7 +268,7 @@ def measure(corner, f_lo=4e9):
     size = sizes()
     stop = 40e-9
     values = corner.run("offset_op", operating_deck(corner, size, f_lo, stop=stop),
-                        wanted=["gm_f", "gds_f", "gm_s", "gds_s", "vref_v", "vlo_v", "vcm_if"])
+                        wanted=["gm_f", "gds_f", "gm_s", "gds_s", "vref_v", "vlo_v", "vcm_if", "id_trim"])
     ga1, ga2 = (corner.inner("xcore", "xquad", net) for net in ("ga1", "ga2"))
     columns = corner.load("offset_gates.dat")
     t0 = stop - round(stop / 2 * f_lo) / f_lo
@@ -278,6 +296,16 @@ def terms(params):
     load = a_buf * load
     return {"vos_quad_mv": quad * 1e3, "vos_load_mv": load * 1e3, "vos_buf_mv": buf * 1e3,
             "vos_sigma_mv": vos_total(quad, load, buf) * 1e3, "a_buf": a_buf}
+
+
+def trim_terms(params, r_if):
+    """The trim's LSB at the outputs and the residual sigma after a noiseless search (mV), from the
+    unit gate diode's current a finger (a unit is one finger) and the IF node's resistance with the LO on."""
+    _, fingers = params["size"]["trim_diode"]
+    i_unit = abs(params["id_trim"]) / fingers
+    a_buf = follower_gain(params["gm_f"], params["gds_f"], params["gds_s"])
+    lsb = trim_lsb(i_unit, r_if, a_buf)
+    return {"trim_unit_ua": i_unit * 1e6, "trim_lsb_mv": lsb * 1e3, "vos_trim_sigma_mv": trim_residual(lsb) * 1e3}
 
 
 def main():

@@ -12,7 +12,15 @@ import measure  # noqa: E402
 SUPPLY = "Vsup vdd 0 {vdd}"
 BIAS = "xbias vcm vbt vbc vbp vlo vref vcs vdd enb vdd 0 jolmix_bias"
 CHOKES = "xlp vdd fp jolmix_choke\nxln vdd fn jolmix_choke"
-BUFFER = "xbuf ifp ifn outp outn vbp enb vdd 0 jolmix_buf\nCloadp outp 0 1p\nCloadn outn 0 1p"
+
+
+def trim(code=0):
+    """The trim DAC's instance at a signed code (-127 to 127), its pins tied to vdd or 0."""
+    bits = [abs(code) >> k & 1 for k in range(7)] + [int(code < 0)]
+    return "xtrim ifp ifn " + " ".join("vdd" if bit else "0" for bit in bits) + " vdd 0 vcs jolmix_trim"
+
+
+BUFFER = f"xbuf ifp ifn outp outn vbp enb vdd 0 jolmix_buf\n{trim(0)}\nCloadp outp 0 1p\nCloadn outn 0 1p"
 CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames"
 FAILED = re.compile(r"(?mi)^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix")
 

@@ -286,3 +286,239 @@ def test_two_tone_refuses_levels_too_close(tmp_path, capsys):
 def test_two_tone_fails_on_a_missing_file(tmp_path):
     assert measure.main(["twotone", str(tmp_path / "none.dat"), str(CASES / "garbled.dat"), "--dbm", "-35", "-30",
                          "--tones", "50e6", "60e6", "--im3", "40e6", "70e6", "--window", "200e-9", "300e-9"]) == 2
+
+
+def iip2_wave(t, emf, gain, a2, phase2=0.0, f=(4.0e9, 4.02e9), f_lo=3.94e9, delay=0.0):
+    """Two tones of peak EMF emf at the source, converted to the IF with gain, and their IM2 of a2 * emf^2
+    times gain at the difference, along the tones' difference phase (plus delay rad)."""
+    p1, p2 = 0.4, 0.4 + phase2
+    source = emf * (np.sin(2 * math.pi * f[0] * t + p1) + np.sin(2 * math.pi * f[1] * t + p2))
+    out = gain * emf * (np.sin(2 * math.pi * (f[0] - f_lo) * t + p1) + np.sin(2 * math.pi * (f[1] - f_lo) * t + p2))
+    out += gain * a2 * emf ** 2 * np.cos(2 * math.pi * (f[1] - f[0]) * t + (p2 - p1) + delay)
+    return {"v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2, "v(rsp)": source / 2, "v(rsn)": -source / 2}
+
+
+def write_iip2(path, emf, a2, **options):
+    t = np.linspace(0, 125e-9, 125001)
+    write_wave(path, t, **iip2_wave(t, emf, 3.0, a2, **options))
+    return path
+
+
+def run_iip2(tmp_path, capsys, a2_low, a2_high, low=0.01591, high=0.028284, **options):
+    files = [write_iip2(tmp_path / "low.dat", low, a2_low, **options), write_iip2(tmp_path / "high.dat", high, a2_high, **options)]
+    code = measure.main(["iip2", *map(str, files), "--tones", "4.0e9", "4.02e9", "--if-tones", "60e6", "80e6",
+                         "--im2", "20e6", "--window", "75e-9", "125e-9"])
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    return code, {name: float(value) for name, value in values.items()}
+
+
+def test_dbm_of_a_known_emf():
+    assert measure.dbm(0.028284) == pytest.approx(-30.0, abs=0.001)  # (28.3 mV)^2 / 800 ohm is 1 uW
+    with pytest.raises(measure.MeasureError):
+        measure.dbm(0)
+
+
+def test_iip2_of_a_known_square_law(tmp_path, capsys):
+    # IM2 EMF = a2 emf^2 = 0.025 * 0.028284^2 = 20 uV: IIP2 = 2 (-30) - dbm(20 uV) = +33.0 dBm
+    code, values = run_iip2(tmp_path, capsys, 0.025, 0.025)
+    assert code == 0
+    assert values["im2_uv"] == pytest.approx(20.0, rel=0.01)
+    assert values["iip2_dbm"] == pytest.approx(-60 - measure.dbm(20e-6), abs=0.05)
+    assert values["iip2_dbm"] == pytest.approx(33.0, abs=0.05)
+    assert values["im2_slope"] == pytest.approx(2.0, abs=0.02)
+    assert values["gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+
+
+def test_iip2_keeps_the_sign_along_the_difference_phase(tmp_path, capsys):
+    _, positive = run_iip2(tmp_path, capsys, 0.025, 0.025, phase2=1.1)
+    _, negative = run_iip2(tmp_path, capsys, -0.025, -0.025, phase2=1.1)
+    assert positive["im2_uv"] == pytest.approx(20.0, rel=0.01)
+    assert negative["im2_uv"] == pytest.approx(-20.0, rel=0.01)
+    assert negative["iip2_dbm"] == pytest.approx(positive["iip2_dbm"], abs=0.01)
+
+
+def test_iip2_takes_only_the_part_along_the_difference_phase(tmp_path, capsys):
+    _, values = run_iip2(tmp_path, capsys, 0.025, 0.025, delay=math.pi / 3)
+    assert values["im2_uv"] == pytest.approx(10.0, rel=0.01)  # cos(60 deg) of 20 uV
+
+
+def test_iip2_slope_of_a_cubic_product(tmp_path, capsys):
+    # a product that grows as emf^3 reads slope 3: the square law is not assumed
+    _, values = run_iip2(tmp_path, capsys, 0.025 * 0.01591 / 0.028284, 0.025)
+    assert values["im2_slope"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_iip2_refuses_levels_too_close_and_missing_input(tmp_path, capsys):
+    code, _ = run_iip2(tmp_path, capsys, 0.025, 0.025, low=0.028284 * 0.9)
+    assert code == 2
+    write_iip2(tmp_path / "high.dat", 0.028284, 0.025)
+    assert measure.main(["iip2", str(tmp_path / "nothing.dat"), str(tmp_path / "high.dat"), "--tones", "4.0e9", "4.02e9",
+                         "--if-tones", "60e6", "80e6", "--im2", "20e6", "--window", "75e-9", "125e-9"]) == 2
+    (tmp_path / "garbled.dat").write_text("time v(outp) v(outn)\n0 1 2\n1e-9 1\n2e-9 3 4\n")
+    assert measure.main(["iip2", str(tmp_path / "garbled.dat"), str(tmp_path / "high.dat"), "--tones", "4.0e9", "4.02e9",
+                         "--if-tones", "60e6", "80e6", "--im2", "20e6", "--window", "75e-9", "125e-9"]) == 2
+
+
+def write_transfer(path, codes, out_mv):
+    with open(path, "w") as handle:
+        handle.write("code out_mv\n")
+        for code, value in zip(codes, out_mv):
+            handle.write(f"{code} {value:.9e}\n")
+
+
+def test_carry_codes_of_seven_bits():
+    assert measure.carry_codes() == [-127, -64, -63, -32, -31, -16, -15, -8, -7, -4, -3, -2, -1,
+                                     0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
+
+
+def test_dac_transfer_of_an_ideal_dac(tmp_path, capsys):
+    codes = measure.carry_codes()
+    write_transfer(tmp_path / "dac.dat", codes, 0.27 * np.array(codes) - 0.4)
+    assert measure.main(["dac", str(tmp_path / "dac.dat")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["lsb_mv"]) == pytest.approx(0.27, rel=1e-6)
+    assert float(printed["dnl_lsb"]) == pytest.approx(0, abs=1e-6)
+    assert float(printed["step_min_lsb"]) == pytest.approx(1, abs=1e-6)
+
+
+def bits_dac(codes, weights):
+    """Outputs of a sign-magnitude DAC with the given bit weights (LSB first)."""
+    return np.array([np.sign(code) * sum(w for k, w in enumerate(weights) if abs(code) >> k & 1) for code in codes])
+
+
+def test_dac_transfer_with_a_short_msb():
+    # the binary MSB 1.28 units short of its 64: the step from 63 to 64 is -0.28 units on each side
+    weights = [1, 2, 4, 8, 16, 32, 64 - 1.28]
+    lsb = (127 - 1.28) / 127
+    for codes in (measure.carry_codes(), list(range(-127, 128))):
+        figures = measure.transfer(codes, bits_dac(codes, weights))
+        assert figures["lsb"] == pytest.approx(lsb)
+        assert figures["step_min"] == pytest.approx((1 - 1.28) / lsb)
+        assert figures["dnl"] == pytest.approx(1 - (1 - 1.28) / lsb)
+
+
+def test_dac_transfer_finds_a_middle_carry():
+    # bit 3 long by 0.6 units: the carry 7 to 8 is 1.6 units, 15 to 16 0.4
+    weights = [1, 2, 4, 8.6, 16, 32, 64]
+    figures = measure.transfer(measure.carry_codes(), bits_dac(measure.carry_codes(), weights))
+    lsb = 127.6 / 127
+    assert figures["dnl"] == pytest.approx(1 - 0.4 / lsb)
+    assert figures["step_min"] == pytest.approx(0.4 / lsb)
+
+
+def test_dac_transfer_with_a_reversed_sign_falls():
+    codes = measure.carry_codes()
+    figures = measure.transfer(codes, -0.27 * np.array(codes))
+    assert figures["lsb"] == pytest.approx(-0.27)
+    assert figures["step_min"] == pytest.approx(-1)
+    assert figures["dnl"] == pytest.approx(2)
+
+
+def test_dac_transfer_refuses_missing_codes_and_garbled_input(tmp_path):
+    codes = [code for code in measure.carry_codes() if code != 32]
+    with pytest.raises(measure.MeasureError, match="32"):
+        measure.transfer(codes, 0.27 * np.array(codes))
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(measure.carry_codes()[::-1], 0.27 * np.array(measure.carry_codes()[::-1]))
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(measure.carry_codes(), np.zeros(27))
+    write_transfer(tmp_path / "dac.dat", measure.carry_codes(), 0.27 * np.array(measure.carry_codes()))
+    lines = (tmp_path / "dac.dat").read_text().split("\n")
+    lines[5] = "-8 garbled"
+    (tmp_path / "garbled.dat").write_text("\n".join(lines))
+    assert measure.main(["dac", str(tmp_path / "garbled.dat")]) == 2
+    assert measure.main(["dac", str(tmp_path / "absent.dat")]) == 2
+
+
+def test_period_mean_removes_the_lo_and_keeps_a_constant():
+    t = np.linspace(0, 10e-9, 4001)
+    v = 3e-3 + 5e-3 * np.sin(2 * math.pi * 4e9 * t) + 2e-3 * np.cos(2 * math.pi * 8e9 * t)
+    tm, mean = measure.period_mean(t, v, 0.25e-9)
+    assert tm[0] == pytest.approx(0.25e-9)
+    assert np.max(np.abs(mean - 3e-3)) < 1e-6
+
+
+def test_period_mean_on_an_uneven_grid_lags_a_ramp_by_half_a_period():
+    rng = np.random.default_rng(3)
+    t = np.concatenate(([0.0], np.sort(rng.uniform(0, 10e-9, 3000)), [10e-9]))
+    tm, mean = measure.period_mean(t, 1e6 * t, 0.25e-9)
+    assert np.max(np.abs(mean - 1e6 * (tm - 0.125e-9))) < 1e-9
+
+
+def hop_wave(t, edge=45e-9, delay=2.2e-9, tau=1e-9, full_scale=34e-3, ripple=5e-3):
+    """outp - outn from +full_scale to -full_scale, exponential from edge + delay, with LO ripple;
+    band0 rises through half of vdd at edge."""
+    after = np.clip(t - edge - delay, 0, None)
+    diff = np.where(t < edge + delay, full_scale, -full_scale + 2 * full_scale * np.exp(-after / tau))
+    diff = diff + ripple * np.sin(2 * math.pi * 4e9 * t) + ripple / 2 * np.cos(2 * math.pi * 8e9 * t)
+    band0 = np.clip((t - edge + 0.1e-9) / 0.2e-9, 0, 1) * 1.8
+    return {"v(outp)": 0.93 + diff / 2, "v(outn)": 0.93 - diff / 2, "v(band0)": band0, "v(vdd)": 1.8 + 0 * t}
+
+
+def run_hop(tmp_path, wave, t_end=75e-9):
+    t = np.linspace(0, t_end, int(t_end / 5e-12) + 1)
+    write_wave(tmp_path / "h.dat", t, **wave(t))
+    return measure.main(["hop", str(tmp_path / "h.dat"), "--flo", "4e9", "--band", "1e-3", "--full-scale-mv", "26",
+                         "--window", "10e-9"])
+
+
+def printed(out, name):
+    for line in out.splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split("=")[1])
+    return None
+
+
+def test_hop_of_a_known_exponential(tmp_path, capsys):
+    # the mean over one period T of 68 mV e^(-t/tau) falls to 1 mV at delay + tau ln(68 tau (e^(T/tau) - 1) / T)
+    assert run_hop(tmp_path, hop_wave) == 0
+    out = capsys.readouterr().out
+    known = 2.2e-9 + 1e-9 * math.log(68 * (math.exp(0.25) - 1) / 0.25)
+    assert printed(out, "t_settle_ns") == pytest.approx(known * 1e9, abs=0.01)  # 6.547 ns
+    assert printed(out, "step_mv") == pytest.approx(-68, abs=0.01)
+    assert printed(out, "initial_mv") == pytest.approx(34, abs=0.01)
+
+
+def test_hop_twice_as_slow_reads_later(tmp_path, capsys):
+    assert run_hop(tmp_path, lambda t: hop_wave(t, tau=2e-9)) == 0
+    known = 2.2e-9 + 2e-9 * math.log(68 * 2 * (math.exp(0.125) - 1) / 0.25)
+    assert printed(capsys.readouterr().out, "t_settle_ns") == pytest.approx(known * 1e9, abs=0.01)  # 10.9 ns
+
+
+def test_hop_with_a_swapped_sign_prints_no_settling(tmp_path, capsys):
+    def swapped(t):
+        wave = hop_wave(t)
+        wave["v(outp)"], wave["v(outn)"] = wave["v(outn)"], wave["v(outp)"]
+        return wave
+    assert run_hop(tmp_path, swapped) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "t_settle_ns") is None and printed(out, "step_mv") == pytest.approx(68, abs=0.01)
+
+
+def test_hop_of_less_than_full_scale_prints_no_settling(tmp_path, capsys):
+    assert run_hop(tmp_path, lambda t: hop_wave(t, full_scale=20e-3)) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "t_settle_ns") is None and printed(out, "step_mv") == pytest.approx(-40, abs=0.01)
+
+
+def test_hop_still_moving_at_the_end_prints_no_settling(tmp_path, capsys):
+    # tau 8 ns: still 1.4 mV from -34 mV at the end, so the final window is not a final value
+    assert run_hop(tmp_path, lambda t: hop_wave(t, tau=8e-9)) == 0
+    assert printed(capsys.readouterr().out, "t_settle_ns") is None
+
+
+def test_hop_refuses_missing_garbled_and_edgeless_input(tmp_path):
+    args = ["--flo", "4e9", "--band", "1e-3", "--full-scale-mv", "26", "--window", "10e-9"]
+    assert measure.main(["hop", str(tmp_path / "none.dat"), *args]) == 2
+    assert measure.main(["hop", str(CASES / "garbled.dat"), *args]) == 2
+    t = np.linspace(0, 75e-9, 15001)
+    wave = hop_wave(t)
+    wave["v(band0)"] = 0 * t
+    write_wave(tmp_path / "flat.dat", t, **wave)
+    assert measure.main(["hop", str(tmp_path / "flat.dat"), *args]) == 2
+    # an edge too late for a final window after it
+    write_wave(tmp_path / "late.dat", t, **hop_wave(t, edge=70e-9))
+    assert measure.main(["hop", str(tmp_path / "late.dat"), *args]) == 2
+    # a window that is not whole lo periods
+    write_wave(tmp_path / "h.dat", t, **hop_wave(t))
+    assert measure.main(["hop", str(tmp_path / "h.dat"), *args[:-1], "10.1e-9"]) == 2

@@ -127,3 +127,17 @@ def test_lo_amplitude_is_the_peak_of_the_difference():
     columns = {"time": t, "v(a)": 0.6 + 0.14 * np.cos(2 * math.pi * 4e9 * t),
                "v(b)": 0.6 - 0.14 * np.cos(2 * math.pi * 4e9 * t)}
     assert offset.lo_amplitude(columns, 4e9, 0, 10e-9, "v(a)", "v(b)") == pytest.approx(0.28, rel=1e-4)
+
+
+def test_trim_lsb_is_the_unit_current_through_the_if_node_and_the_followers():
+    # 0.24 uA into 1.29 kohm through 0.9: 0.279 mV; a factor 2 in any term is caught
+    assert offset.trim_lsb(0.24e-6, 1290, 0.9) == pytest.approx(0.27864e-3, rel=1e-4)
+
+
+def test_trim_residual_is_a_uniform_spread_of_one_lsb_either_side():
+    rng = np.random.default_rng(3)
+    offsets = rng.normal(0, 4e-3, 200000)
+    lsb = 0.3e-3
+    # a noiseless search keeps the offset's sign and leaves less than one lsb
+    residual = np.sign(offsets) * np.mod(np.abs(offsets), lsb)
+    assert offset.trim_residual(lsb) == pytest.approx(np.std(residual), rel=0.01)
