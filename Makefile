@@ -5,9 +5,11 @@ PYTHON_EXE ?= python3
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
-JOBS    ?= $(shell nproc)
+# twice the cores: signoff gives each planted fault JOBS / (its count of faults), and the model's
+# fault runs four corners of a long model
+JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
 
-.PHONY: all sim test unit layout layout-png signoff rtl gmid twotone pairs crossings ramp curves op losweep toggle iip2 iip2sens ctrl flow trim hop clean
+.PHONY: all sim test unit layout layout-png signoff rtl gmid twotone pairs crossings ramp curves op losweep toggle iip2 iip2sens ctrl flow trim trimrecords hop clean
 
 all: sim
 
@@ -49,8 +51,14 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/png_core.py build/layout/jolmix_core.gds doc/jolmix_core_layout.png
 
+# the configurations side by side, each into its own log, printed in turn once both have ended
 signoff: rtl
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run -j $(JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; exit $$status
 
 test:
 	@start=$$(date +%s); status=0; \
@@ -101,6 +109,10 @@ iip2sens:
 
 trim: layout rtl
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt -j 2 --out build/records/trim
+
+# the 4.0 GHz code held at LO 3.1 and 5.0 GHz and at 85 C, 30 samples
+trimrecords: layout rtl
+	$(SIGNOFF) sim $(CONFIG) trim_records --corner tt --out build/records/trim-records
 
 hop: layout rtl
 	$(SIGNOFF) sim $(CONFIG) hop --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/hop

@@ -8,9 +8,10 @@ Vband0 band0 0 0
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim.vvp"] delay=2n
 * the lo frequency as a vector, for whole lo periods in the control block
 Vflo flo_node 0 {flo}
-* klu: the same figures as the default solver, in two thirds of the time
+* klu: the same figures as the default solver, in two thirds of the time; a 20 ps step, not the
+* other benches' 10 ps: it moves the offset that the search trims, in the same run, by tens of uV
 .options klu
-.tran 2p 365n 0 10p
+.tran 2p 365n 0 20p
 .save v(outp) v(outn) v(busy) v(done) v(flo_node) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd)
 .control
 set num_threads=1

@@ -4,14 +4,16 @@ jolmix: design review record
 Every finding of the reviews of jolmix, with the case that failed, its severity, the fix (or the
 reason for none) and the test or run that now covers it. The plan was reviewed before any
 circuit existed (DR-1 to DR-12), the plan again for the offset across the band (SR-1), the
-first circuit after it ran (RV-1 to RV-7), the drawn core and the model (RV-8 to RV-13), and the
-plan's additions for power-down, margin, trim and the rest drawn (DR-13 to DR-17). The reviews
-themselves are *jolmix: design review of the plan* and its sections *Review of the first
-circuit*, *Review of the drawn core and the model* and *Review of the plan's additions*.
+first circuit after it ran (RV-1 to RV-7), the drawn core and the model (RV-8 to RV-13), the
+plan's additions for power-down, margin, trim and the rest drawn (DR-13 to DR-17), the power-down
+and margin step (RV-14, RV-15), and the plan's IIP2, I/Q pair and views (DR-18 to DR-22). The
+reviews themselves are *jolmix: design review of the plan* and its sections *Review of the first
+circuit*, *Review of the drawn core and the model*, *Review of the plan's additions*, *Review of
+the power-down and the margin step* and *Review of the plan's IIP2, I/Q pair and views*.
 
 Results come from ``signoff run signoff/jolmix.toml`` and ``signoff run signoff/jolmix_core.toml``
 of 2026-12-25 on the **extracted core** (jolmix_core drawn by layout/jolmix_core.tcl, capacitance
-extracted; chokes, buffer and bias as schematic), unless the entry says schematic or names a
+extracted; chokes, buffer, bias and trim DAC as schematic), unless the entry says schematic or names a
 recorded run (doc/records.md). Severities: *blocks* (a row fails or a check passes falsely),
 *margin* (a row holds with too little room), *minor*.
 
@@ -162,10 +164,10 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - Offset sigma 3.64 to 4.26 mV at ss_hot, samples out to +11.6 mV, ahead of 40 to 60 dB of
        baseband gain
      - margin
-     - The offset trim (the next step: sign-magnitude DAC of at least +-26 mV, the search logic)
-     - planned: the trim rows (residual at each LO) and the DAC's full-scale row; not built yet,
-       listed on signoff/pending
-     - open
+     - The offset trim: a sign-magnitude current DAC at the IF nodes (full scale at least +-26 mV),
+       the control logic's search for each band's code
+     - the trim rows (residual at LO 3.1, 4.0, 5.0 GHz), the DAC's full-scale rows
+     - residual sigma 0.14 to 0.17 mV, every sample within 0.28 mV; full scale 29.2 mV or more
    * - RV-10
      - Noise figure estimate 12.2 dB at ss_hot and 12.7 dB at ff_hot; the gate resistors take
        3.19 of F - 1 = 11.6 at tt
@@ -184,10 +186,11 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - No power-down and no trim: the IP cannot sit in a duty-cycled receiver
      - blocks (use)
      - Pin en: bias held off, start-up leg disabled, gate lines at their off rails, vcs at vdd,
-       outputs pulled to vss; the trim follows in the next step
-     - own rows off_current and wake; fault vcs_off_switch_missing; ``make toggle`` (recorded)
-     - 0.138 uA and 0.463 us at worst; the fault reads 347 to 499 uA; ten cycles return within
-       0.14 mV and 0.01%
+       outputs pulled to vss; the offset trim with its logic (RV-9)
+     - own rows off_current and wake; fault vcs_off_switch_missing; ``make toggle`` (recorded);
+       the trim rows
+     - 0.172 uA and 0.463 us at worst with the DAC; the fault reads 347 to 499 uA; ten cycles
+       return within 0.14 mV and 0.01% (before the DAC)
    * - RV-13
      - A fresh clone's ``make`` stopped at the missing GDS of the drawn core
      - blocks (use)
@@ -198,39 +201,92 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - Single sign decisions near zero are coin tosses in the output's noise (0.5 mV rms at tt,
        1 to 1.4 LSB); a noiseless transistor bench would pass them
      - blocks (check passes falsely)
-     - Each bit decided by a majority of N sign samples after a settling wait (register fields);
-       the logic bench adds seeded Gaussian noise of the worst corner's output rms
-     - planned for the trim step: the logic bench's residual row (1000 cases) and the transistor
-       trim rows (N = 1, noiseless, said so); not built yet, listed on signoff/pending
-     - open
+     - Each bit decided by a majority of N sign samples after a settling wait (register fields),
+       the samples split between the trial code and one LSB under it; the logic bench adds seeded
+       Gaussian noise of the worst corner's output rms (0.6 mV, ss_cold); the transistor bench
+       keeps N = 1, noiseless, and says so
+     - rows ctrl_residual (1000 cases), ctrl_residual_lsb020 and _lsb035; rows trim_sigma_* and
+       trim_worst_*; fault ctrl_sign_ignored
+     - 100% within one LSB at 0.27 mV, 99.6% at 0.2 mV (N = 255); the fault reads 0%
    * - DR-14
      - A registered band-to-code path misses the 9.47 ns guard interval on about half the hops at
        66 MHz
      - blocks
-     - band[1:0] to the code through a combinational mux of static registers, 2 ns at the slow
+     - band[1:0] to the code through a combinational mux of static latches, 2 ns at the slow
        corner in the flow
-     - planned for the trim step: the hop row (d_cosim, from band's edge) and the flow's timing
-       row; not built yet, listed on signoff/pending
-     - open
+     - row hop_settle (d_cosim, from band's edge, the logic's 2 ns as the bridge's delay) at every
+       corner; row ctrl_band_code
+     - hop 4.8 ns at tt (9.5 ns limit); band to code 1.78 ns at ss_n40C_1v60
    * - DR-15
      - The off-current row cannot see the logic's leakage (about 1 uA at 85 C for 80 flops and
        300 gates), which stays powered with en low
      - blocks (check passes falsely)
-     - vdd's off current at most 1 uA on transistors (this step); the logic's leakage at most 1 uA
-       from the flow's power report with the fast library, flops kept few
-     - row off_current (built); the flow bench's leakage row (planned for the trim step, on
-       signoff/pending)
-     - off_current 0.138 uA at ff_hot; the logic's leakage open
+     - vdd's off current at most 1 uA on transistors; the logic's leakage from the flow's power
+       report with the fast library, codes in latches, flops kept few (limit revised by DR-21)
+     - row off_current; row ctrl_leakage
+     - 0.172 uA at ff_hot; the logic 1.937 uA; the IP 2.11 uA
    * - DR-16
      - The trim's full scale (22 mV) is short of 5 sigma at 500 mVpp of LO (about 25 mV)
      - margin
-     - Full scale at least +-26 mV at every corner, LSB at most 0.35 mV, seven magnitude bits
-     - planned for the trim step: the DAC bench's full-scale row; not built yet, on signoff/pending
-     - open
+     - Full scale at least +-26 mV at every corner, LSB at most 0.35 mV, seven magnitude bits; the
+       unit current a copy of I_pair, so of vref / R_L
+     - rows trim_fs, trim_lsb, trim_sign (dac_fs, LO on, every corner); fault trim_sign_swapped
+     - full scale 29.2 mV (ff_hot) to 39.9 mV (ss_cold); LSB 0.23 to 0.31 mV; the fault reads -35 mV
    * - DR-17
      - A DNL check without mismatch reads zero; 0.6 um2 units give about 0.7 LSB of sigma at
        mid-scale
      - blocks (check passes falsely)
-     - The DAC bench on 30 mismatch samples at tt; units at 4% or less, or the top bits unary
-     - planned for the trim step: the DAC bench's DNL row; not built yet, on signoff/pending
-     - open
+     - The DAC bench on 30 mismatch samples at tt; units of 8 um2 (1.7% current sigma)
+     - rows trim_dnl, trim_monotonic
+     - worst DNL 0.46 LSB, smallest step 0.54 LSB
+   * - RV-14
+     - The offset rows hang on the draw: a 30-sample sigma has a standard error near 13%, and a
+       changed netlist draws anew
+     - margin
+     - The DAC is instanced after every other block, so the other devices keep their draws; the
+       offset rows are recorded on a second draw
+     - the offset rows at code zero on the DAC's netlist; ``signoff sim ... offset --seed 2``
+       (recorded)
+     - every sample as before the DAC within 0.3 uV (3.96, 4.51, 4.26 mV); second draw 3.74,
+       4.29, 4.04 mV
+   * - RV-15
+     - Nothing measured IIP2, zero-IF's second-order intercept: +25.7 dBm worst of 8 samples
+     - margin (use)
+     - An IIP2 bench on mismatch samples; the mechanism found on the bench (the switches'
+       threshold mismatch)
+     - stretch row iip2; ``make iip2`` and ``make iip2sens`` (recorded)
+     - +22.6 dBm at 3 sigma (worst sample +25.8 dBm), unmet, on signoff/pending
+   * - DR-18
+     - One bias for two paths leaves the second path running with en low (about 0.5 mA)
+     - blocks
+     - planned for the I/Q pair: a second pull-up output vcsq, a supply pin a path
+     - planned: off current and wake on each path's supply; the off-switch fault on vcsq
+     - open (the I/Q pair is not built)
+   * - DR-19
+     - A worst of 8 samples bounds IIP2 at about 1.7 sigma; -20 dBm starves the pairs, where an
+       intercept from -35 and -30 dBm says nothing
+     - blocks (check passes falsely)
+     - The row judges the signed IM2 along the tones' difference phase with the 3-sigma statistic;
+       the slope shown at two levels; a recorded run at -23 dBm a tone
+     - stretch row iip2 (3sigma of 8 samples); ``make iip2`` (recorded at -23 dBm a tone)
+     - slope 1.91 to 2.07 on every sample; the -23 dBm run in doc/records.md
+   * - DR-20
+     - Image rejection stated for an ideal LO, on a mixer whose gain follows the LO
+     - blocks (check passes falsely)
+     - planned for the I/Q pair: the LO's amplitude balance in the recorded sweeps
+     - planned: the I/Q bench with the Q LO 0.25 dB low
+     - open (the I/Q pair is not built)
+   * - DR-21
+     - Eight codes in flops cannot meet the logic's leakage target (64 dfrtp_1 take 1.16 uA)
+     - budget
+     - Codes and control in latches, flops few, leaky cells out of synthesis and no clock tree;
+       the logic's row at most 2 uA, the IP's off current within 2.5 uA
+     - row ctrl_leakage; the datasheet's off current as the sum
+     - 1.937 uA with ff_100C_1v95 (39 latches, 62 flops, 513 cells); the IP 0.172 + 1.937 = 2.11 uA
+   * - DR-22
+     - The behavioural view claims parts that nothing feeds or checks
+     - blocks (check passes falsely)
+     - planned for the views: IIP2 from the iip2 row, the offset as a parameter, the code's
+       transfer from the DAC bench, tanh inputs, noise for .noise only
+     - planned: the view against the transistors
+     - open (the views are not built)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """jolmix's model: conversion gain, IF bandwidth, compression, IIP3, offset and DSB noise figure,
 from block benches that it runs at the corner that signoff gives."""
+import concurrent.futures
 import csv
 import math
 import pathlib
@@ -33,14 +34,18 @@ def write_curves(folder, rows):
 
 def model(corner):
     """Every figure of the model at the corner: the headline first, then each part's."""
-    parameters = gain.measure(corner)
-    offset_parameters = offset.measure(corner)
+    # the parts' block benches are independent decks, each of one thread: run them side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        running = {name: pool.submit(part.measure, corner)
+                   for name, part in (("gain", gain), ("linearity", linearity), ("offset", offset), ("noise", noise))}
+        measured = {name: future.result() for name, future in running.items()}
+    parameters, offset_parameters = measured["gain"], measured["offset"]
     parts = {
         "gain": gain.figures(parameters),
-        "linearity": linearity.figures(linearity.measure(corner)),
+        "linearity": linearity.figures(measured["linearity"]),
         "offset": offset.terms(offset_parameters),
         "trim": offset.trim_terms(offset_parameters, parameters.r_l),
-        "noise": noise.figures(noise.measure(corner)),
+        "noise": noise.figures(measured["noise"]),
     }
     return combine(parts), curves(parameters)
 
@@ -63,8 +68,10 @@ def combine(parts):
 
 def check(corner):
     """The model's gain at RF 4 GHz against a transistor run of the whole mixer at the same corner."""
-    model_db = gain.db(gain.measure(corner).gain())
-    transistor_db = gain.transistor_gain_db(corner)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        model_run = pool.submit(gain.measure, corner)
+        transistor_run = pool.submit(gain.transistor_gain_db, corner)
+        model_db, transistor_db = gain.db(model_run.result().gain()), transistor_run.result()
     return {"err_db": abs(model_db - transistor_db), "err_signed_db": model_db - transistor_db,
             "model_gain_4g_db": model_db, "transistor_gain_4g_db": transistor_db}
 

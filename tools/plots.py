@@ -189,21 +189,49 @@ def lo_level(records, out):
     save(fig, out / "gain_lo.png")
 
 
+def trim_residual(run, out):
+    """The trim search's residual at each LO, beside the offset before trim at LO 4 GHz."""
+    fig, axis = figure()
+    before = [printed(folder / "run.log")["vos_mv"] for folder in sorted((run / "spec" / "offset").glob("tt_sample_*"))]
+    bins = np.linspace(-1, 1, 21)
+    for f_lo, colour in (("3100000000.0", "#2ca02c"), ("4000000000.0", "#1f77b4"), ("5000000000.0", "#d62728")):
+        residual = [printed(folder / "run.log")["vres_mv"]
+                    for folder in sorted((run / "spec" / "trim").glob(f"tt_flo_{f_lo}_sample_*"))]
+        if len(residual) < 2:
+            raise SystemExit(f"plots: no trim samples at LO {f_lo} Hz in the run")
+        axis.hist(residual, bins=bins, histtype="step", color=colour, lw=1.5,
+                  label=f"LO {float(f_lo) / 1e9:.1f} GHz, sigma {np.std(residual, ddof=1):.2f} mV")
+    axis.set_xlabel("IF DC offset after the trim search, 30 samples, tt, extracted (mV)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"before trim at LO 4 GHz: sigma {np.std(before, ddof=1):.2f} mV, "
+                   f"{min(before):.1f} to {max(before):.1f} mV", fontsize=8)
+    axis.legend(fontsize=7)
+    save(fig, out / "trim_residual.png")
+
+
+PLOTS = {
+    "gain_rf": gain_rf,
+    "gain_if": lambda run, records, out: gain_if(run, out),
+    "twotone": two_tone,
+    "offset": lambda run, records, out: offset(run, out),
+    "trim_residual": lambda run, records, out: trim_residual(run, out),
+    "cmfb": lambda run, records, out: cmfb(run, out),
+    "startup": startup,
+    "gain_lo": lambda run, records, out: lo_level(records, out),
+}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/jolmix", help="a signoff run of signoff/jolmix.toml")
     parser.add_argument("--records", default="build/records", help="the recorded runs (make twotone, ramp, curves, losweep)")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="these plots alone")
     args = parser.parse_args()
     run, records, out = pathlib.Path(args.run), pathlib.Path(args.records), pathlib.Path(args.out)
     try:
-        gain_rf(run, records, out)
-        gain_if(run, out)
-        two_tone(run, records, out)
-        offset(run, out)
-        cmfb(run, out)
-        startup(run, records, out)
-        lo_level(records, out)
+        for name in args.only or PLOTS:
+            PLOTS[name](run, records, out)
     except (OSError, KeyError, measure.MeasureError) as error:
         print(f"plots: {error!r}", file=sys.stderr)
         return 1

@@ -14,7 +14,12 @@ fast and hot ones, so the pair current vref / R_L moves less over the corners th
 The core (transconductor, quad, load with CMFB) is drawn by a script and signed off extracted.
 A pin en (CMOS at vdd, high = on) powers the mixer down: with en low, switches in the bias and
 buffer hold every bias line at its off rail, the pair sources' gate line vcs at vdd and the
-outputs at vss, and the supply draws under 1 uA.
+outputs at vss, and the supply draws under 1 uA. A sign-magnitude current DAC at the IF nodes
+trims the IF DC offset: its unit is a copy of the pair current, so the code's voltage follows
+vref as the offset does. A logic block (jolmix_ctrl, SystemVerilog through the OpenROAD flow on
+sky130_fd_sc_hd) holds a code for each MB-OFDM band in latches, selects it with band[1:0] through
+a combinational mux, finds it on cal from the sign of the outputs, and takes its registers over a
+3-wire serial port.
 
 ```
   vdd ──┬──────────────┬──────────────────────┬───────────────────────────┐
@@ -31,11 +36,14 @@ outputs at vss, and the supply draws under 1 uA.
                                  │ drives vcs (I_pair gates)  │
                                  └────────────────────────────┘
    bias: constant-gm + start-up, replica for vlo ─► vcm vbt vbc vbp vlo vref ─► all blocks
+   trim DAC: copy of I_pair (vcs) ─► 7-bit magnitude ─► ifp or ifn by the sign ◄─ code7..code0
+   logic jolmix_ctrl (vddd, vssd): 4 codes in latches ─► mux on band[1:0] ─► code, en;
+            search on cal from dc_sign; serial port sclk sen sdi sdo
 ```
 
 | Block | File | Ports |
 |---|---|---|
-| top | ip/jolmix.spice | rfp rfn lop lon outp outn en vdd vss |
+| top | ip/jolmix.spice | rfp rfn lop lon outp outn en code0 code1 code2 code3 code4 code5 code6 code7 vdd vss |
 | core (drawn: layout/jolmix_core.tcl) | ip/jolmix_core.spice | rfp rfn lop lon fp fn ifp ifn vcs vcs_o vcm vbt vbc vbp vlo vref vdd vss |
 | transconductor | ip/jolmix_gm.spice, layout/jolmix_gm.tcl | rfp rfn fp fn vcm vbt vbc vss |
 | choke (coil model) | ip/jolmix_choke.spice | a b |
@@ -43,6 +51,8 @@ outputs at vss, and the supply draws under 1 uA.
 | IF load and CMFB | ip/jolmix_load.spice, layout/jolmix_load.tcl | ifp ifn vcs_o vref vbp vdd vss |
 | buffer | ip/jolmix_buf.spice | ifp ifn outp outn vbp enb vdd vss |
 | bias | ip/jolmix_bias.spice | vcm vbt vbc vbp vlo vref vcs en enb vdd vss |
+| trim DAC | ip/jolmix_trim.spice (written by tools/trim_netlist.py) | ifp ifn code0 code1 code2 code3 code4 code5 code6 code7 vdd vss vcs |
+| control logic | rtl/jolmix_ctrl.sv and its submodules, flow/ | clk rst_n sclk sen sdi sdo band[1:0] cal dc_sign code[7:0] en busy done; supply vddd vssd |
 
 The drawn core is 141 x 239 um (33,650 um2): transconductor at the bottom, the quad with C_f
 under its common-centroid switch row in the middle, the loads and CMFB on top
@@ -94,6 +104,9 @@ node (LVS).
 
     make          # the benches at the typical corner, one at a time, and their results tables
     make layout   # the drawn core, build/layout/jolmix_core.gds (never committed)
+    make rtl      # the control logic and the d_cosim wrapper, compiled for the trim and hop decks
+    make ctrl     # the logic bench (Icarus): searches in noise, registers, hops, reset
+    make flow     # the logic's OpenROAD flow into build/flow, with its figures
     make test     # what CI runs: the tests, the layout, every sign-off configuration, pending
 
 Recorded runs outside CI, each into build/records:
@@ -106,26 +119,40 @@ Recorded runs outside CI, each into build/records:
     make op                  # DC levels at the four corners
     make crossings           # each block's shortest bench at the crossings
     make pairs               # each switch pair's DC current over mismatch (schematic)
+    make trim                # the trim search on transistors (as CI's trim rows)
+    make trimrecords         # the 4.0 GHz code held at LO 3.1 and 5.0 GHz and at 85 C, 30 samples
+    make hop                 # the band hop at the four corners
+    make iip2                # the IIP2 bench at the four corners, and at tt with two tones of -23 dBm
+    make iip2sens            # the IM2's sensitivity to each group's imbalance (schematic)
     make layout-png          # doc/jolmix_core_layout.png from the GDS
     python3 tools/plots.py   # the datasheet's other plots, from build/signoff/jolmix and build/records (matplotlib)
+    python3 tools/trim_netlist.py   # writes ip/jolmix_trim.spice
 
 `make test` builds the layout, then runs `signoff run` on signoff/jolmix_core.toml and
 signoff/jolmix.toml. This project needs the `signoff` command (the sign-off tool of this
-workplace) besides ngspice, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT;
-`.ci/run` installs the rest. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+workplace) besides ngspice (with its Icarus co-simulation library), Icarus Verilog, Magic, Netgen,
+KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A kit under
+$PDK_ROOT; `.ci/run` installs the rest. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure stands on signoff/pending with its reason.
 
 ## Files
 
 - ip/: one block a file, hand-written SPICE subcircuits on the kit's devices, with the reason for
   each size beside the device and junction areas on every MOS. The blocks of the drawn core carry
-  no estimated wire loads (their wiring is extracted); the buffer and bias keep theirs (Cw_*).
+  no estimated wire loads (their wiring is extracted); the buffer, bias and trim DAC keep theirs
+  (Cw_*). ip/jolmix_trim.spice is written by tools/trim_netlist.py.
+- rtl/: the control logic, synthesisable SystemVerilog, one module a file (jolmix_ctrl.sv, the
+  top; _synchroniser, _serial, _search, _decode, _hop).
+- flow/: the logic's OpenROAD flow on sky130_fd_sc_hd (config.mk, constraint.sdc, synthesis,
+  clock and report scripts) and flow.sh, which runs it into build/flow and prints its figures.
 - layout/: the core's Magic script (jolmix_core.tcl), one script a block, build.tcl (run by
   `make layout`) and png_core.py.
 - benches/: plain ngspice decks, one per bench, drive.spice (the 50 ohm RF and LO sources and the
   1 pF loads, en tied to vdd), rest.spice (the pins at rest and the loads, for the power-down
   decks that drive en), and measure.py (DFT gain, flatness, start-up time, Tian loop gain,
-  isolation and two-tone intercept, run after a deck).
+  isolation, two-tone intercept, IM2, DAC transfer and hop settling, run after a deck).
+  cosim.spice and cosim_ctrl.sv put the logic in a deck through d_cosim (trim and hop);
+  ctrl/ holds the logic bench (a testbench, a behavioural mixer and run.py).
 - model/: the Python model. jolmix_model.py is the command of the model and model_check benches;
   gain.py, linearity.py, offset.py and noise.py hold each part's equations and block benches
   (noise.py is also the noise bench); spice.py runs a block bench at signoff's corner.
@@ -133,10 +160,12 @@ that every failure stands on signoff/pending with its reason.
   jolmix_core.toml (the drawn core; kind analog), jolmix.limits.toml (the locked limits, an equal
   copy), records/crossings.toml (the crossing corners, for `make crossings` only), pending (what
   is not met, with reasons).
-- tests/: tests of measure.py and of each part of the model, their inputs (cases/), and the
-  planted faults (faults/).
+- tests/: tests of measure.py, of each part of the model and of the logic bench's scripts, their
+  inputs (cases/), and the planted faults (faults/).
 - tools/gmid.py: gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice sweeps (`make gmid`; the
   tables are generated into build/gmid and not committed). tools/plots.py: the datasheet's plots.
+  tools/trim_netlist.py: the trim DAC's netlist. tools/iip2_sens.py and tools/trim_records.py:
+  recorded runs (make iip2sens, make trimrecords).
 - doc/: datasheet.md, design-notes.md (each failure: cause and fix), design_review.rst (every
   review finding, its severity, fix and the test that covers it), records.md (the recorded runs),
   and the plots, which tools/plots.py and layout/png_core.py generate.

@@ -257,6 +257,56 @@ keeper on. With en high the off switches are off: gain in mix and conv at tt and
 1.3 mdB or less, vlo and vcs in the op bench by 0.25 mV or less at tt, ss_cold and ff_hot, and the
 CMFB's margin at tt by under 0.1 degree (`signoff sim` before and after).
 
+### Offset trim
+A sign-magnitude current DAC (jolmix_trim) at the IF nodes cancels the IF DC offset, and a small
+logic block (jolmix_ctrl, synthesised on sky130_fd_sc_hd) holds a code for each band and finds it.
+The DAC's unit current is a copy of I_pair: a pfet_01v8 of the pair sources' length (W=4 um,
+L=0.25 um) on vcs feeds a 4:1 NMOS mirror into a diode of 47 unit fingers, so one finger carries
+I_pair / 1125 (0.24 uA at tt). Because I_pair = vref / R_L, the code's voltage at the outputs,
+I_unit R_IF A_buf, follows vref as the offset's main term does, and a trim holds over temperature.
+Each unit finger is a pfet_01v8 of W=1 um and L=8 um (1.7% current sigma); bit k has 2^k fingers,
+two to a device. A set bit steers its current into a common node mag, a clear bit into vss, and
+mag goes into ifp for code7 = 0 (outp - outn rises) or into ifn for code7 = 1. At code zero no
+current reaches the IF nodes, and the DAC adds 7 fF to each. With en low, vcs is at vdd and the
+DAC is off.
+
+The code reaches the DAC from four static registers through a combinational mux on band[1:0], so a
+band hop needs no clock edge: a full-scale sign flip settles within 1 mV in 4.8 ns from band's
+edge at tt, 2 ns of it the logic's delay. On cal, the search engine finds the code of the band
+selected then: the sign first (the majority of dc_sign at code zero), then the magnitude bits from
+the MSB, each kept while dc_sign still shows the offset's sign. Each decision waits W clocks after
+the code changes and takes N samples of dc_sign, 2^s at the trial code and 2^s - 1 one LSB under
+it, so that the majority decides half an LSB under the trial and noise near the last thresholds
+does not push the residual over one LSB. A search takes 8 decisions: 2205 clocks (33.4 us at
+66 MHz) at the defaults N = 255 and W = 8, 34 clocks with N = 1 and W = 1. While band differs
+from the band under search, the search pauses and writes nothing; when band returns, the current
+decision starts again. Serial writes are dropped while busy.
+
+The serial port is sampled in the clk domain (sclk at most clk / 4). A frame is sen high and 12
+rising edges of sclk, MSB first: a read bit (1 reads), three address bits and eight data bits. A
+write takes effect after the 12th edge; on a read, sdo gives data bit 7 after the 4th edge and the
+next bit after each later edge, for the host to sample on sclk's rising edge.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 to 3 | code of band 0 to 3 (3432, 3960, 4488 MHz; any other LO) | 7: sign, 6:0 magnitude | 0x00 |
+| 4 | control | 7: en; 6:4: s, N = 2^(s+1) - 1 samples; 3: reads 0; 2:0: w, W = 2^w clocks | 0xF3 (en on, N = 255, W = 8) |
+| 5 | status, read only | 1: done; 0: busy | 0x00 |
+| 6, 7 | none | read 0 | |
+
+| Logic pin | Direction | Function |
+|---|---|---|
+| clk | in | up to 66 MHz (timing closed at 100 MHz) |
+| rst_n | in | asynchronous reset, low: codes zero, en high, idle |
+| sclk, sen, sdi, sdo | in, in, in, out | serial port |
+| band[1:0] | in | selects the code that drives code[7:0] |
+| cal | in | a rising edge starts a search of the selected band |
+| dc_sign | in | the sign of outp - outn after the baseband's gain (1: outp higher) |
+| code[7:0] | out | to the mixer's code7 to code0 |
+| en | out | to the mixer's en |
+| busy, done | out | search status |
+| vddd, vssd | supply | the logic's own supply, at vdd's level; it stays on with en low and holds the codes |
+
 ## Model
 
 model/jolmix_model.py computes the mixer's figures from the equations below. Its parameters come
@@ -316,6 +366,14 @@ reaches I_pair, at v_starve = 2 I_pair / gm (85 mV at tt), and its cubic interce
 | quad, per pair | (2/pi) V_ref dVt_pair / A_LO, dVt_pair = sqrt(2) A_vt / sqrt(W L), summed over both pairs |
 | loads | V_ref sqrt(2) sigma_side, each segment's sigma from the body (2.06 %/sqrt(W L)) and head (6.3 %/sqrt(W)) terms weighted by their resistance, four segments a side |
 | buffer | sqrt(2) [A_buf sigma_Vt,follower, gm_source sigma_Vt,source / (gm_f + gds_f + gds_s)] in power |
+
+After a noiseless search the residual lies within one LSB of zero, with the offset's sign,
+spread evenly, so its sigma is the LSB over sqrt(3):
+
+    LSB = I_unit R_IF A_buf,    sigma_trim = LSB / sqrt(3)
+
+with I_unit the unit gate diode's current over its 47 fingers (the LO-on run), R_IF the IF node's
+resistance with the LO on (gain_lo) and A_buf the followers' DC gain.
 
 The sizes are read from the circuit files and the mismatch coefficients from the kit's
 models_global.spice at run time (pfet_01v8 5.86 mV um, pfet_01v8_lvt 10.9 mV um). A_LO, V_ref,

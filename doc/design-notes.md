@@ -444,3 +444,95 @@ XOP and XON 0.011 / 0.142 (outputs at 41 uV and 0.2 uV: the followers carry them
 - The planted fault leaves XOCS out (tests/faults/vcs_off_switch_missing.patch): with the switch
   gates at vss, the pair sources that vcs leaves on drive the IF loads, 347 to 499 uA in `make
   test`. Leaving XMSE out was the first candidate, but it read only 0.19 uA at ss_cold.
+
+## Offset trim
+
+The trim DAC (ip/jolmix_trim.spice, written by tools/trim_netlist.py), the control logic
+(rtl/jolmix_ctrl*.sv) and the benches that join them. Figures come from `signoff sim` runs on the
+extracted core with the chokes, buffer, bias and DAC as schematic, from the logic bench (benches/ctrl)
+and from the flow (flow/flow.sh), as each line says.
+
+### The DAC's 127 separate units doubled every transient of the mixer
+- Seen: the first DAC held each unit (pfet W=1 L=8) as its own instance and each bit its own three
+  switches and two NAND gates: 211 devices. One offset sample at tt took 37.4 s of CPU against 16.8 s
+  without the DAC, run side by side; every bench of the whole mixer pays the same.
+- Cause: device evaluation dominates each time step, and the DAC tripled the mixer's count of MOS.
+- Attempt: one device a bit (W=2^k nf=2^k). ngspice stopped: the kit bins a device by its total
+  width, so bit 2 (W=4 L=8) fell in a bin whose parameters are invalid there (Vsat negative), and the
+  bits would sit in different bins from the one-finger LSB.
+- Fix: two unit fingers a device (W=2 nf=2 stays in the LSB's bin; the kit draws a device's threshold
+  with sigma over the square root of its whole area, so a device of two fingers carries the same
+  statistics as two units), and one sign pair for the whole magnitude: each bit's current goes to a
+  node mag or to vss, and mag into ifp or ifn. 100 devices; the same offset sample took 26.2 s
+  against 37.4 s, and its vos_mv was the same to 0.1 uV. DNL on 30 samples: worst 0.458 LSB against
+  0.386 LSB with the separate units, smallest step 0.542 LSB.
+
+### The LSB carries the spread of one small copy device
+- Seen: dac bench, 30 samples at tt: the LSB moves with a sigma of 3.6%, mostly from XCOPY, the
+  W=4 L=0.25 copy of the pair source on vcs.
+- Cause: the copy must be small to load vcs (the CMFB's dominant node) with a few fF only.
+- Left as it is: at 3 sigma the full scale at ff_hot falls to about 26.2 mV and the LSB at ss_cold
+  rises to about 0.346 mV, inside both limits. The full-scale rows run on the nominal devices.
+
+### The DAC settles 0.87 us after en rises
+- Seen: a wake run at code +127 (tt): the DAC's output within 1 mV of its final value 0.87 us after
+  en's edge, within one LSB after 1.17 us, while the mixer's own supply current and common mode
+  settle in 0.37 us (wake row).
+- Cause: the unit gate line (about 7 pF of unit gates) slews from vdd on the mirror's 11 uA.
+- Left as it is: within the wake row's 1 us for a full-scale code; the datasheet gives it. A 2:1
+  mirror would halve it for 11 uA more.
+
+### A majority of N samples at the trial code missed the logic bench's 99%
+- Seen: logic bench, 1000 cases, noise 0.6 mV rms, N = 255, LSB 0.27 mV: 94.2% within one LSB
+  (92.4% at LSB 0.2 mV).
+- Cause: a successive approximation ends with a residual just under one LSB, so any noise near the
+  last thresholds tips the result just over it; the miss rate falls only as 1/sqrt(N).
+- Fix: each decision's N samples are split, 2^s at the trial code and 2^s - 1 one LSB under it, so
+  the majority decides half an LSB lower and only errors beyond half an LSB miss. 100% at LSB 0.27 mV
+  and 99.6% at 0.2 mV with N = 255; 98.4% with N = 63 and 99.7% with N = 127. With N = 1 the
+  search is the plain one.
+
+### The logic's leakage left 3% of its limit
+- Seen: flow, power report with ff_100C_1v95: 1.937 uA against 2 uA, with 39 reset latches holding
+  the codes and the control register and 62 flops.
+- Cause: the synchronisers (two flops an input), the serial port and the search engine's state.
+- What was done: synthesis maps against a run-time copy of the slow library whose cell areas are
+  the fast corner's leakage, leaky cells (mux4, ha, fa, strong buffers) are left out, and clk drives
+  the flops with no tree (a nine-buffer tree leaked about 60 nA). The logic has little room to grow.
+
+### The flow's mapper aimed at a 10 ps clock
+- Seen: the default synthesis put slow, leaky cells in every path.
+- Cause: the flow reads the SDC's period (ns) as picoseconds for abc.
+- Fix: ABC_CLOCK_PERIOD_IN_PS = 8000 in flow/config.mk.
+
+### The trim search on transistors took 515 ns a run at 66 MHz
+- Seen: trim bench, 30 samples at each LO: about 120 s of CPU a run at 538 ns, so the 90 runs alone
+  would take most of CI's 30 minutes on 8 cores.
+- Cause: each decision takes four clocks (the latch gate opens and closes, one clock of settling,
+  one sample), and the LO at 4 GHz holds the time step at 10 ps.
+- Fix: the bench runs the logic at 100 MHz, where the flow closes timing, so each decision gets 10 ns
+  of settling instead of 15 ns (the DAC and IF settle in about 3 ns): 340 ns a search, 365 ns a run.
+- Tried and not kept: a 25 ps step limit moved one sample's residual by 47 uV with the same code,
+  the same error that it gives the offset bench.
+
+## IIP2
+
+### The switches' threshold mismatch sets the IM2
+- Seen: iip2 bench (tones 4.000 and 4.020 GHz at -30 dBm each, LO 3.940 GHz, IM2 at 20 MHz), 8
+  samples at tt on the extracted core: the signed IM2 referred to the input spreads with a sigma of
+  19.7 uV and lies between -66 and +52 uV at 3 sigma, IIP2 +22.6 dBm at 3 sigma against the +30 dBm
+  aimed at; without mismatch it reads 1.6 uV (IIP2 +54 dBm).
+- Cause, from `make iip2sens` (the same bench on the schematic without mismatch, one imbalance at a
+  time; each sensitivity times its devices' sigma from the kit): a 1 mV threshold shift on one switch
+  moves the IM2 by 4.3 uV, and the four switches (1.69 mV each) give 14.7 uV of sigma. Every other
+  group is under 1 uV: the loads 0.67 uV (one side 1% long: 5.5 uV), the CMFB's inputs 0.62 uV, the
+  buffer's sources 0.39 uV, the followers 0.13 uV, the transconductor 0.05 uV and the pair sources
+  0.02 uV. A switch's threshold error moves its pair's switching instants, so the pair's low-frequency
+  current (the tones' squared envelope at sa and sb) reaches the IF nodes unevenly; the pair sources'
+  and the transconductor's imbalance stay common mode, C_f keeps the transconductor's own IM2
+  current out of the quad. The total, 14.7 uV, lies under the samples' 19.7 uV, within the scatter of
+  a sigma from 8 samples (about 25%).
+- Open: the stretch row stays unmet and on signoff/pending. The lever is the switches' matching
+  against the LO's slope at the gates: switch area costs the fold node's capacitance (gain at 5 GHz),
+  and the plan's later step trims one gate's bias in each pair, which nulls this term and the
+  switches' share of the offset together.
