@@ -74,7 +74,7 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - blocks
      - IIP3 in the available power of the 100 ohm source; the model's starvation from an LO-on bench
      - iip3 row (model); ``make twotone`` (recorded)
-     - model -6.20 to -7.33 dBm; two-tone -6.88 to -7.42 dBm on the extracted core
+     - model -6.33 to -7.58 dBm with the trim DAC; two-tone -6.88 to -7.42 dBm on the extracted core before it
    * - DR-9
      - Quad input resistance below its floor; fold share spreads 2.1 to 2.7 dB over the band
      - blocks
@@ -98,7 +98,8 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - minor
      - LO at 0 in start-up; offset samples at tt only
      - CI's wall time, printed by make test
-     - make test 964 s on 8 cores (.ci/run, clean clone)
+     - make test 2221 s on 8 cores (.ci/run, clean clone, with the trim); over the 30 minutes aimed
+       at, on signoff/pending
    * - SR-1
      - Offset checked only at LO 4 GHz, while the fold tank's impedance, and with it the rectified
        switch-threshold term, changes across the band
@@ -125,7 +126,7 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - IIP3 held at -8 dBm or better while raising gain: the V_GS-referenced vref gives ss_cold more
        I_pair, where the IIP3 floor is; lvt followers keep the buffer's headroom at 0.49 to 0.53 V
      - iip3 row (model) and its fault load_length_doubled; ``make twotone`` at tt, ss_cold, ff_hot (recorded)
-     - two-tone -7.21, -6.88, -7.42 dBm, model -7.29, -6.96, -7.33 dBm; the fault gives -11.4 to -12.2 dBm
+     - two-tone -7.21, -6.88, -7.42 dBm before the trim DAC, model -7.30, -6.96, -7.58 dBm with it; the fault gives -11.4 to -12.3 dBm
    * - RV-4
      - The DSB noise estimate is not a bound in either direction
      - margin (stretch row)
@@ -167,7 +168,7 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - The offset trim: a sign-magnitude current DAC at the IF nodes (full scale at least +-26 mV),
        the control logic's search for each band's code
      - the trim rows (residual at LO 3.1, 4.0, 5.0 GHz), the DAC's full-scale rows
-     - residual sigma 0.14 to 0.17 mV, every sample within 0.28 mV; full scale 29.2 mV or more
+     - residual sigma 0.15 to 0.17 mV, every sample within 0.29 mV; full scale 29.2 mV or more
    * - RV-10
      - Noise figure estimate 12.2 dB at ss_hot and 12.7 dB at ff_hot; the gate resistors take
        3.19 of F - 1 = 11.6 at tt
@@ -216,7 +217,7 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
        corner in the flow
      - row hop_settle (d_cosim, from band's edge, the logic's 2 ns as the bridge's delay) at every
        corner; row ctrl_band_code
-     - hop 4.8 ns at tt (9.5 ns limit); band to code 1.78 ns at ss_n40C_1v60
+     - hop 4.5 to 5.4 ns over the corners (9.5 ns limit); band to code 1.78 ns at ss_n40C_1v60
    * - DR-15
      - The off-current row cannot see the logic's leakage (about 1 uA at 85 C for 80 flops and
        300 gates), which stays powered with en low
@@ -255,7 +256,7 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - An IIP2 bench on mismatch samples; the mechanism found on the bench (the switches'
        threshold mismatch)
      - stretch row iip2; ``make iip2`` and ``make iip2sens`` (recorded)
-     - +22.6 dBm at 3 sigma (worst sample +25.8 dBm), unmet, on signoff/pending
+     - +22.6 dBm at 3 sigma (worst sample +25.7 dBm), unmet, on signoff/pending
    * - DR-18
      - One bias for two paths leaves the second path running with en low (about 0.5 mA)
      - blocks
@@ -269,7 +270,7 @@ recorded run (doc/records.md). Severities: *blocks* (a row fails or a check pass
      - The row judges the signed IM2 along the tones' difference phase with the 3-sigma statistic;
        the slope shown at two levels; a recorded run at -23 dBm a tone
      - stretch row iip2 (3sigma of 8 samples); ``make iip2`` (recorded at -23 dBm a tone)
-     - slope 1.91 to 2.07 on every sample; the -23 dBm run in doc/records.md
+     - slope 1.89 to 2.07 on every sample; the -23 dBm run in doc/records.md
    * - DR-20
      - Image rejection stated for an ideal LO, on a mixer whose gain follows the LO
      - blocks (check passes falsely)

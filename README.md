@@ -60,45 +60,56 @@ under its common-centroid switch row in the middle, the loads and CMFB on top
 
 ## Results
 
-The figures below come from `signoff run signoff/jolmix.toml` of 2026-12-25 (the run that
-`make test` makes) on the **extracted core**: jolmix_core as drawn, capacitance extracted, with
-the chokes, buffer and bias as schematic. signoff's own tables call such a run "on the
-schematic" because those three blocks are. Rows marked model come from the Python model
-(model/), whose parameters come from block benches run at the same corner on the same netlists.
-Both configurations end SIGNOFF PASS, in the work tree and in .ci/run on a clean clone, with
-the same figures. doc/datasheet.md holds the full table, the plots and the
-recorded runs' figures; doc/records.md holds the recorded runs.
+The figures below come from `signoff run signoff/jolmix.toml` of 2026-12-25 in .ci/run on a clean
+clone (the run that `make test` makes) on the **extracted core**: jolmix_core as drawn,
+capacitance extracted, with the chokes, buffer, bias and trim DAC as schematic. signoff's own
+tables call such a run "on the schematic" because those blocks are. Rows marked model come from the
+Python model (model/), whose parameters come from block benches run at the same corner on the same
+netlists; rows marked logic from the logic bench (RTL under Icarus) or the flow. Both
+configurations end SIGNOFF PASS. doc/datasheet.md holds the full table and the plots;
+doc/records.md holds the recorded runs.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | Gain, RF 4.000 GHz, IF 10 MHz (dB) | >= 5 at tt | 11.24 | 13.33 | 11.34 | 8.59 | extracted |
 | Gain, RF 5.000 GHz, IF 10 MHz (dB) | >= 5 | 9.90 | 12.00 | 9.60 | 7.26 (6.87 at 1.71 V) | extracted |
 | Gain, RF 5.000 GHz, LO 500 mVpp, ff_hot at 1.71 V (dB) | >= 5 | | | | 5.46 | extracted |
-| Gain variation, 3.1 to 5.0 GHz (dB) | <= 2 at tt | 1.35 | 1.33 | 1.74 | 1.34 | extracted; ss_cold, ss_hot, ff_hot from `make curves` |
-| Gain at IF 264 MHz under IF 10 MHz (dB) | <= 3 | 0.53 | 0.96 | 1.41 | 0.22 | extracted |
-| IIP3 (dBm, available power of 100 ohm) | >= -10 | -7.29 | -6.96 | -6.20 | -7.33 | model |
+| Gain variation, 3.1 to 5.0 GHz (dB) | <= 2 at tt | 1.35 | | | | extracted |
+| Gain at IF 264 MHz under IF 10 MHz (dB) | <= 3 | 0.60 | 1.04 | 1.51 | 0.26 | extracted |
+| IIP3 (dBm, available power of 100 ohm) | >= -10 | -7.30 | -6.96 | -6.33 | -7.58 | model |
 | Model gain at 4 GHz against transistors (dB) | <= 0.5 | 0.071 | 0.074 | 0.044 | 0.065 | model and extracted |
-| Offset sigma, 30 samples, LO 4.0 / 3.1 / 5.0 GHz (mV) | <= 5 at tt | 3.96 / 4.51 / 4.26 | | | | extracted |
-| CMFB phase margin (deg) | >= 50 | 86.2 | 86.3 | 86.6 | 86.7 (85.8 at -20 C) | extracted |
-| Start-up after a 10 ns supply step (us) | <= 1 | 0.363 | 0.471 | 0.451 | 0.365 | extracted |
-| Supply current with en low (uA) | <= 1 | 0.007 | 0.007 | 0.009 | 0.138 | extracted |
-| Start-up from en's rising edge (us) | <= 1 | 0.373 | 0.463 | 0.461 | 0.384 | extracted |
-| Supply power, LO on (mW) | <= 12 at tt | 6.88 | 5.96 | 5.74 | 8.16 | extracted |
-| DSB noise figure, IF 10 MHz (dB) | <= 12, stretch | 9.9 | 9.0 | 11.4 | 11.2 | model, estimate from .noise |
+| Offset sigma before trim, 30 samples, LO 4.0 / 3.1 / 5.0 GHz (mV) | <= 5 at tt | 3.96 / 4.51 / 4.26 | | | | extracted |
+| Offset after the trim search, sigma and worst of 30 samples, LO 3.1 / 4.0 / 5.0 GHz (mV) | sigma <= 0.5, each within 1 | 0.15 / 0.17 / 0.16, worst 0.29 / 0.26 / 0.28 | | | | extracted, RTL in the loop |
+| Trim DAC full scale, smaller of +-127 (mV) | >= 26 | 34.97 | 39.89 | 35.73 | 29.19 | extracted |
+| Trim DAC LSB (mV) | <= 0.35 | 0.275 | 0.314 | 0.281 | 0.230 | extracted |
+| Trim DAC worst DNL and smallest step, 30 samples (LSB) | DNL <= 1, step > 0 | 0.46, 0.54 | | | | extracted |
+| Band hop, full-scale sign flip, band's edge to within 1 mV (ns) | <= 9.5 | 4.82 | 5.11 | 5.45 | 4.54 | extracted, RTL in the loop |
+| Searches within 1 LSB, 1000 noisy cases, LSB 0.27 / 0.2 mV (%) | >= 99 | 100 / 99.6 | | | | logic |
+| Logic leakage, ff_100C_1v95 (uA) | <= 2 | 1.937 | | | | logic, flow |
+| Logic setup slack at 100 MHz (ss_n40C_1v60), hold slack (ff_100C_1v95) (ns) | >= 0 | +0.218, +0.183 | | | | logic, flow |
+| CMFB phase margin (deg) | >= 50 | 86.2 | 86.2 | 86.5 | 86.6 (85.7 at -20 C) | extracted |
+| Start-up after a 10 ns supply step (us) | <= 1 | 0.363 | 0.471 | 0.450 | 0.367 | extracted |
+| Supply current with en low (uA) | <= 1 | 0.039 | 0.037 | 0.042 | 0.172 | extracted |
+| Start-up from en's rising edge (us) | <= 1 | 0.373 | 0.463 | 0.463 | 0.384 | extracted |
+| Supply power, LO on (mW) | <= 12 at tt | 7.03 | 6.10 | 5.86 | 8.33 | extracted |
+| DSB noise figure, IF 10 MHz, trim DAC at full code (dB) | <= 12, stretch | 9.97 | 9.01 | 11.45 | 11.22 | model, estimate from .noise |
 | LO-to-RF isolation at 5 GHz (dB) | >= 40, stretch | 101.2 | 101.7 | 99.9 | 100.8 | extracted |
+| IIP2 at 3 sigma, 8 samples (dBm) | >= +30, stretch | +22.6 (worst sample +25.7) | | | | extracted |
 
-Every row is met at every corner it names. The gain at 5 GHz with the LO at 500 mVpp is an own row
-at the lowest corner (ff_hot at 1.71 V); at tt the LO level moves the gain at 5 GHz by -1.20 and
-+1.51 dB at 500 and 800 mVpp against 600 mVpp (`make losweep`, doc/gain_lo.png), more than the
-1 dB that this step aimed at, and that stands on signoff/pending. So does the offset: its rows
-hold at 5 mV, but LO 3.1 and 5.0 GHz read over the 4 mV that the step set out to keep. The
-transistor two-tone IIP3 (`make twotone`) reads -7.21, -6.88 and -7.42 dBm at tt, ss_cold and
-ff_hot, within 0.1 dB of the model. en toggled ten times (`make toggle`) returns the IF common
-mode within 0.14 mV and the supply current within 0.01% of the first operating point at every
-corner. The planted faults are caught: the start-up leg cut, the IF loads drawn at twice their
-length (the model's IIP3 falls to -11.4 to -12.2 dBm), the pair sources' gate line vcs left
-without its off switch (347 to 499 uA with en low), and a switch's drain strapped to the wrong IF
-node (LVS).
+Every row is met at every corner it names, except the stretch row IIP2, which gates nothing and
+stands on signoff/pending with its figure: the switches' threshold mismatch sets it. The offset
+rows before trim hold at 5 mV, but LO 3.1 and 5.0 GHz read over the 4 mV kept before the power-down
+step; they read the same, sample by sample, as before the trim DAC was added (it is the last
+instance, so the other devices keep their draws), and 3.74, 4.29 and 4.04 mV on a second draw. At
+tt the LO level moves the gain at 5 GHz by -1.20 and +1.51 dB at 500 and 800 mVpp against
+600 mVpp (`make losweep`), more than the 1 dB aimed at; that stands on signoff/pending too. The
+logic's own supply stays on with en low: the IP's off current, transistors plus the logic's
+leakage with the fast library, is 2.11 uA at most (limit 2.5 uA). The planted faults are caught:
+the start-up leg cut, the IF loads drawn at twice their length (the model's IIP3), the pair
+sources' gate line vcs left without its off switch (396 to 566 uA with en low), a switch's drain
+strapped to the wrong IF node (LVS), the trim DAC's sign steered into the wrong node (code +127 reads
+-35.0 mV) and the search keeping each bit without reading dc_sign (0% of searches within one
+LSB).
 
 ## Use
 

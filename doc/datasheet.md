@@ -9,7 +9,11 @@ set apart from the transconductor's 2 mA. Resistive IF loads with a differential
 common-mode feedback trim those sources, lvt source followers drive the baseband's 1 pF inputs,
 and a temperature-flat bias with start-up feeds every block. The core (transconductor, quad and
 IF load with its CMFB) is drawn and signed off as an extracted layout. The chokes are lumped coil
-models outside it, and the buffer and bias are schematic.
+models outside it, and the buffer and bias are schematic. A sign-magnitude current DAC at the IF
+nodes trims the IF DC offset, and a small logic block (jolmix_ctrl, through the OpenROAD flow on
+sky130_fd_sc_hd) holds a code for each band, finds it from the sign of the outputs, and switches
+it with the band in no clock edge. The DAC is schematic; the logic is a separate macro with its own
+supply.
 
 ```
   vdd ──┬──────────────┬──────────────────────┬───────────────────────────┐
@@ -26,12 +30,16 @@ models outside it, and the buffer and bias are schematic.
                                  │ drives vcs (I_pair gates)  │
                                  └────────────────────────────┘
    bias: PTAT + CTAT reference, start-up, vlo replica ─► vcm vbt vbc vbp vlo vref ─► all blocks
+   trim DAC: copy of I_pair (vcs) ─► 7-bit magnitude ─► ifp or ifn by the sign ◄─ code7..code0
+   logic jolmix_ctrl (vddd, vssd): 4 codes in latches ─► mux on band[1:0] ─► code, en;
+            search on cal from dc_sign; serial port sclk sen sdi sdo
 ```
 
 ## Pins
 
-The subcircuit is `jolmix rfp rfn lop lon outp outn en vdd vss` (ip/jolmix.spice). DC levels come
-from `make op` (the op bench, 2026-12-25, extracted core, LO and RF sources at 0 V).
+The subcircuit is `jolmix rfp rfn lop lon outp outn en code0 code1 code2 code3 code4 code5 code6
+code7 vdd vss` (ip/jolmix.spice). DC levels come from `make op` (the op bench, 2026-12-25, extracted
+core, LO and RF sources at 0 V, code zero). The logic's pins are in the section Offset trim.
 
 | Pin | Type | DC level | Function |
 |---|---|---|---|
@@ -39,7 +47,8 @@ from `make op` (the op bench, 2026-12-25, extracted core, LO and RF sources at 0
 | lop, lon | analog in | none: each pin sees two 2.07 pF MIM caps to switch gates | LO input, 600 mVpp differential from 50 ohm a side |
 | outp, outn | analog out | 0.93 V at tt; 1.13 V at ss_cold, 0.91 V at ss_hot, 0.73 V at ff_hot; with en low, vss (under 0.1 mV at every corner, off bench) | IF output, differential, into 1 pF each; with en low each is pulled to vss by a minimum NMOS |
 | en | digital in, CMOS at vdd | high (vdd) = on, low (vss) = off | power-down; gates only, no DC path: 5.5 to 6.6 fF of switched charge over the corners (6.0 fF at tt, off bench); tie to vdd to keep the mixer on |
-| vdd | supply | 1.71 to 1.89 V | 3.82 mA at tt with the LO off; with en low 0.007 uA at tt, 0.138 uA at ff_hot (off bench) |
+| code0 to code6, code7 | digital in, CMOS at vdd | the trim code: magnitude LSB first, then the sign | from the logic's code[7:0]; each pin drives two minimum gates; tie to vss for code zero |
+| vdd | supply | 1.71 to 1.89 V | 3.91 mA at tt with the LO off and code zero; with en low 0.039 uA at tt, 0.172 uA at ff_hot (off bench); with the logic's leakage on vddd, the IP draws 2.11 uA at most |
 | vss | ground | 0 V | substrate and every return |
 
 Inner nodes at tt (ss_cold, ss_hot, ff_hot): fold nodes 1.77 V (1.68, 1.68, 1.85), IF nodes
@@ -65,11 +74,11 @@ models. Passives are the res and cap corners.
 ## Electrical characteristics
 
 Unless a row names a recorded run, every figure comes from `signoff run signoff/jolmix.toml` of
-2026-12-25, the run that `make test` makes, on the extracted core: jolmix_core drawn by
-layout/jolmix_core.tcl with its capacitance extracted, the chokes, buffer and bias as schematic.
-signoff's own table calls such a run "on the schematic" because those three blocks are. Model
-figures come from the model bench in the same run. .ci/run on a clean clone gave the same
-figures. RF and LO come from 50 ohm sources (LO 600
+2026-12-25 in .ci/run on a clean clone (the run that `make test` makes), on the extracted core:
+jolmix_core drawn by layout/jolmix_core.tcl with its capacitance extracted, the chokes, buffer,
+bias and trim DAC as schematic. signoff's own table calls such a run "on the schematic" because
+those blocks are. Model figures come from the model bench in the same run, logic figures from the
+ctrl and ctrl_flow benches. The trim code is zero in every row but the trim's own. RF and LO come from 50 ohm sources (LO 600
 mVpp differential, RF 5 mV peak differential), each output drives 1 pF, and gain is the
 differential IF at the outputs over the differential RF at the pins.
 
@@ -79,57 +88,79 @@ differential IF at the outputs over the differential RF at the pins.
 | Conversion gain | RF 5.000 GHz, IF 10 MHz (conv) | >= 5 dB | 9.90 | 12.00 | 9.60 | 7.26 | extracted |
 | Conversion gain, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lv) | >= 5 dB | | | | 6.87 | extracted |
 | Conversion gain, LO 500 mVpp, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lo500) | >= 5 dB | | | | 5.46 | extracted |
-| Conversion gain, LO 500 mVpp | RF 5.000 GHz, IF 10 MHz (`signoff sim` conv at alo=0.125; ss_cold from `make crossings`) | - | 8.69 | 10.98 | 8.47 | 5.84 (5.46 at 1.71 V) | extracted (dB) |
-| Gain change with the LO level | 500 and 800 mVpp against 600 mVpp, RF 5 GHz (`make losweep`) | - | -1.20, +1.51 | | | -1.41, +1.88 at 1.71 V | extracted (dB) |
-| Gain variation | RF 3.1 to 5.0 GHz, IF 10 MHz (flat) | <= 2 dB at tt | 1.35 | 1.33 | 1.74 | 1.34 | extracted; ss_cold, ss_hot, ff_hot from `make curves` |
-| Gain at IF 264 MHz less gain at IF 10 MHz | RF 5.000 GHz, LO 4.736 and 4.990 GHz (conv) | <= 3 dB | 0.53 | 0.96 | 1.41 | 0.22 | extracted |
-| IIP3 | tones 4.000 and 4.010 GHz, LO 3.950 GHz, available power of the 100 ohm source | >= -10 dBm | -7.29 | -6.96 | -6.20 | -7.33 | model |
-| IIP3, two-tone | the same, -35 and -30 dBm a tone (`make twotone`) | - | -7.21 | -6.88 | not run | -7.42 | extracted |
+| Conversion gain, LO 500 mVpp | RF 5.000 GHz, IF 10 MHz (`signoff sim` conv at alo=0.125; ss_cold from `make crossings`; before the trim DAC) | - | 8.69 | 10.98 | 8.47 | 5.84 (5.46 at 1.71 V) | extracted (dB) |
+| Gain change with the LO level | 500 and 800 mVpp against 600 mVpp, RF 5 GHz (`make losweep`, before the trim DAC) | - | -1.20, +1.51 | | | -1.41, +1.88 at 1.71 V | extracted (dB) |
+| Gain variation | RF 3.1 to 5.0 GHz, IF 10 MHz (flat) | <= 2 dB at tt | 1.35 | 1.33 | 1.74 | 1.34 | extracted; ss_cold, ss_hot, ff_hot from `make curves`, before the trim DAC |
+| Gain at IF 264 MHz less gain at IF 10 MHz | RF 5.000 GHz, LO 4.736 and 4.990 GHz (conv) | <= 3 dB | 0.60 | 1.04 | 1.51 | 0.26 | extracted |
+| IIP3 | tones 4.000 and 4.010 GHz, LO 3.950 GHz, available power of the 100 ohm source | >= -10 dBm | -7.30 | -6.96 | -6.33 | -7.58 | model |
+| IIP3, two-tone | the same, -35 and -30 dBm a tone (`make twotone`, before the trim DAC) | - | -7.21 | -6.88 | not run | -7.42 | extracted |
 | Input 1 dB compression | RF 4 GHz, from the model's cubic | - | -16.8 | -16.5 | -15.5 | -16.8 | model (dBm) |
 | Model against transistors | gain at RF 4.000 GHz, abs(model - transistor) (model_check) | <= 0.5 dB | 0.071 | 0.074 | 0.044 | 0.065 | model and extracted |
 | IF bandwidth | -3 dB from IF 10 MHz, RF 4 GHz | - | 409 | 373 | 326 | 452 | model (MHz) |
-| Offset sigma | LO 4.0 GHz, no RF, 30 mismatch samples (offset) | <= 5 mV at tt | 3.96 | | | | extracted |
-| Offset sigma | LO 3.1 and 5.0 GHz (own rows offset_lo31, offset_lo50) | <= 5 mV at tt | 4.51, 4.26 | | | | extracted |
+| Offset sigma | LO 4.0 GHz, no RF, 30 mismatch samples, code zero (offset) | <= 5 mV at tt | 3.96 (3.74 on a second draw) | | | | extracted |
+| Offset sigma | LO 3.1 and 5.0 GHz (own rows offset_lo31, offset_lo50) | <= 5 mV at tt | 4.51, 4.26 (4.29, 4.04 on a second draw) | | | | extracted |
 | Offset sigma | from sizes and the kit's mismatch coefficients | - | 3.99 | 4.33 | 3.87 | 3.65 | model (mV) |
-| CMFB phase margin | loop broken between vcs_o and vcs (cmfb) | >= 50 deg | 86.2 | 86.3 | 86.6 | 86.7 | extracted |
-| CMFB phase margin, fast and cold | ff, 1.89 V, -20 C (cmfb_pm_fc) | >= 50 deg | | | | 85.8 | extracted |
+| Offset after the trim search | LO 3.1 / 4.0 / 5.0 GHz, 30 samples, noiseless comparator, N = 1 (trim, rows trim_sigma_*, trim_worst_*) | sigma <= 0.5 mV, every sample within 1 mV | sigma 0.15 / 0.17 / 0.16, worst 0.29 / 0.26 / 0.28 | | | | extracted, RTL in the loop (mV) |
+| Offset after the trim search, sigma | LSB / sqrt(3) | - | 0.17 | 0.19 | 0.17 | 0.14 | model (mV) |
+| CMFB phase margin | loop broken between vcs_o and vcs (cmfb) | >= 50 deg | 86.2 | 86.2 | 86.5 | 86.6 | extracted |
+| CMFB phase margin, fast and cold | ff, 1.89 V, -20 C (cmfb_pm_fc) | >= 50 deg | | | | 85.7 | extracted |
 | CMFB unity gain | | - | 6.1 | 5.7 | 4.6 | 5.8 (8.1 at -20 C) | extracted (MHz) |
 | IF common mode less vref | operating point (own row cmfb_cm) | within 20 mV | -0.3 | -2.2 | 0.0 | 2.1 | extracted (mV) |
-| Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.363 | 0.471 | 0.451 | 0.365 | extracted |
-| Start-up on a 100 us ramp | supply current and IF common mode settled, from the ramp's start (`make ramp`) | - | 90.7 | 91.5 | 91.7 | 90.3 | extracted (us) |
-| Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off, own row off_current) | <= 1 uA | 0.007 | 0.007 | 0.009 | 0.138 | extracted (uA) |
-| Start-up from en | en rises from a settled off state, counted from its edge, the startup bench's test (wake, own row wake) | <= 1 us | 0.373 | 0.463 | 0.461 | 0.384 | extracted |
-| Return after ten en cycles | IF common mode and supply current against the first operating point (`make toggle`) | - | -0.06 mV, 0.002% | 0.03 mV, -0.001% | -0.13 mV, 0.005% | -0.03 mV, 0.001% | extracted |
-| Supply power | LO on, mean over 200 to 300 ns (mix) | <= 12 mW at tt | 6.88 | 5.96 | 5.74 | 8.16 | extracted |
-| DSB noise figure | IF 10 MHz, estimate from .noise (noise) | <= 12 dB, stretch | 9.9 | 9.0 | 11.4 | 11.2 | model |
+| Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.363 | 0.471 | 0.450 | 0.367 | extracted |
+| Start-up on a 100 us ramp | supply current and IF common mode settled, from the ramp's start (`make ramp`, before the trim DAC) | - | 90.7 | 91.5 | 91.7 | 90.3 | extracted (us) |
+| Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off, own row off_current) | <= 1 uA | 0.039 | 0.037 | 0.042 | 0.172 | extracted (uA) |
+| Start-up from en | en rises from a settled off state, counted from its edge, the startup bench's test (wake, own row wake) | <= 1 us | 0.373 | 0.463 | 0.463 | 0.384 | extracted |
+| Return after ten en cycles | IF common mode and supply current against the first operating point (`make toggle`, before the trim DAC) | - | -0.06 mV, 0.002% | 0.03 mV, -0.001% | -0.13 mV, 0.005% | -0.03 mV, 0.001% | extracted |
+| Supply power | LO on, mean over 200 to 300 ns, code zero (mix) | <= 12 mW at tt | 7.03 | 6.10 | 5.86 | 8.33 | extracted |
+| DSB noise figure | IF 10 MHz, estimate from .noise, the trim DAC at full code (noise) | <= 12 dB, stretch | 9.97 | 9.01 | 11.45 | 11.22 | model |
 | LO-to-RF isolation | LO 5 GHz, differential (iso) | >= 40 dB, stretch | 101.2 | 101.7 | 99.9 | 100.8 | extracted |
+| Trim DAC full scale | the smaller of codes +127 and -127 against code 0, LO on (dac_fs, row trim_fs) | >= 26 mV | 34.97 | 39.89 | 35.73 | 29.19 | extracted (mV) |
+| Trim DAC LSB | codes +127 to -127 over 254, LO on (row trim_lsb) | <= 0.35 mV | 0.275 | 0.314 | 0.281 | 0.230 | extracted (mV) |
+| Trim DAC LSB | I_unit R_IF A_buf | - | 0.287 | 0.332 | 0.295 | 0.237 | model (mV) |
+| Trim DAC DNL | largest over every code, LO at rest, 30 samples (dac, rows trim_dnl, trim_monotonic) | <= 1 LSB, monotonic | 0.46 (smallest step 0.54) | | | | extracted (LSB) |
+| Band hop | band 0 at +127 to band 1 at -127, band's edge to the IF DC within 1 mV, logic delay 2 ns (hop) | <= 9.5 ns | 4.82 | 5.11 | 5.45 | 4.54 | extracted, RTL in the loop |
+| Trim after en rises | code +127, the DAC's output within 1 mV of its final value, counted from en's edge (a wake run with the DAC's first cut of 127 one-finger devices, whose gate line carries the same 127 fingers) | - | 0.87 | | | | extracted (us) |
+| IIP2 | tones 4.000 and 4.020 GHz at -30 dBm each, LO 3.940 GHz, IM2 at 20 MHz, 8 samples (iip2, stretch row) | >= +30 dBm at 3 sigma, stretch | +22.6 at 3 sigma; samples +25.7 to +44.1 | | | | extracted (dBm) |
+| IM2 slope | -35 against -30 dBm a tone, every sample | - | 1.89 to 2.07 | | | | extracted |
+| Logic: searches within one LSB | 1000 seeded cases, offsets of 5 mV sigma, 0.6 mV rms of noise at dc_sign, N = 255 (ctrl) | >= 99% | 100% (99.6% at LSB 0.2 mV, 100% at 0.35 mV) | | | | logic |
+| Logic: timing | setup at 100 MHz (ss_n40C_1v60), hold (ff_100C_1v95), band to code (ss_n40C_1v60) (ctrl_flow) | >= 0 ns, >= 0 ns, <= 2 ns | +0.218, +0.183, 1.782 | | | | logic, routed |
+| Logic: leakage | power report with ff_100C_1v95 (ctrl_flow) | <= 2 uA | 1.937 | | | | logic, routed |
+| Logic: cells, DRC and antenna violations | 513 cells (39 latches, 62 flops), 120 x 120 um die | 0 violations | 0, 0 | | | | logic, routed |
+| IP off current | transistors with en low (off) plus the logic's leakage | within 2.5 uA | 2.11 at ff_hot | | | | extracted and logic (uA) |
 | I_pair source V_SD | LO on (own row src_headroom) | >= 0.2 V | 0.377 | 0.328 | 0.378 | 0.455 | extracted |
 | Tail's common source | LO on (own row tail_headroom) | >= 0.3 V | 0.408 | 0.361 | 0.377 | 0.469 | extracted |
 
-Every row holds at every corner it names, and the noise figure now meets its stretch limit too.
-The LO level moves the gain at tt by more than the 1 dB that was aimed at, and the offset rows
-at LO 3.1 and 5.0 GHz read over the 4 mV kept before this step (their limit is 5 mV); both stand
-on signoff/pending with their attempts (doc/design-notes.md, Margin at low LO drive). The
-two-tone run was not made at ss_hot, where the model reads -6.20 dBm. The crossings (fast-cold,
-fast and hot at 1.71 V, passives against transistors) are in doc/records.md: every row holds at
-each, the lowest gain at 5 GHz being 6.87 dB at ff, 1.71 V, 85 C, passives low (5.46 dB there
-with the LO at 500 mVpp).
+Every row holds at every corner it names, except the stretch row IIP2: at 3 sigma it reads
++22.6 dBm against the +30 dBm aimed at, set by the switches' threshold mismatch (doc/design-notes.md,
+IIP2), and stands on signoff/pending. The LO level moves the gain at tt by more than the 1 dB that
+was aimed at, and the offset rows at LO 3.1 and 5.0 GHz read over the 4 mV kept before the
+power-down step (their limit is 5 mV); both stand on signoff/pending with their attempts
+(doc/design-notes.md, Margin at low LO drive). With the trim DAC at code zero the offset rows read
+as before it, sample by sample within 0.7 uV: the DAC is the last instance of the top, so every
+other device keeps its mismatch draw. The two-tone run was not made at ss_hot. The crossings, the
+ramp and the ten en cycles in doc/records.md were run before the trim DAC was added.
 
 The drawn core's own configuration, signoff/jolmix_core.toml, ends SIGNOFF PASS: zero DRC errors
-in KLayout and Magic, LVS matched, and core_cmfb_pm 86.2 to 86.7 deg at tt, ss_cold and ff_hot.
+in KLayout and Magic, LVS matched, and core_cmfb_pm 86.2 to 86.6 deg at tt, ss_cold and ff_hot.
 The planted faults are caught: the start-up leg cut fails the startup row at every corner, the
-loads drawn at twice their length put the model's IIP3 at -11.4 to -12.2 dBm, the pair sources'
-gate line vcs left without its off switch puts the off current at 347 to 499 uA, and a switch's
-drain strapped to the wrong IF node fails LVS.
+loads drawn at twice their length put the model's IIP3 at -11.4 to -12.3 dBm, the pair sources'
+gate line vcs left without its off switch puts the off current at 395 to 566 uA, a switch's drain
+strapped to the wrong IF node fails LVS, the DAC's sign switches swapped put code +127 at
+-35.0 mV (trim_sign), and a search that keeps each bit without reading dc_sign leaves no search
+of the ctrl bench within one LSB.
 
 ### Model against transistors
 
-| Corner | Gain at 4 GHz, model (dB) | Gain at 4 GHz, transistors (dB) | IIP3, model (dBm) | IIP3, two-tone (dBm) |
+| Corner | Gain at 4 GHz, model (dB) | Gain at 4 GHz, transistors (dB) | IIP3, model (dBm) | IIP3, two-tone before the trim DAC (dBm) |
 |---|---|---|---|---|
-| tt | 11.17 | 11.24 | -7.29 | -7.21 |
+| tt | 11.17 | 11.24 | -7.30 | -7.21 |
 | ss_cold | 13.25 | 13.33 | -6.96 | -6.88 |
-| ss_hot | 11.30 | 11.34 | -6.20 | not run |
-| ff_hot | 8.53 | 8.59 | -7.33 | -7.42 |
+| ss_hot | 11.30 | 11.34 | -6.33 | not run |
+| ff_hot | 8.53 | 8.59 | -7.58 | -7.42 |
+
+With the trim DAC the model's IIP3 fell by 0.25 dB at ff_hot and 0.13 dB at ss_hot (tt and ss_cold
+moved by 0.01 dB or less). Its cause was not isolated; at code zero the DAC's sign switch joins the
+common node mag to ifp alone, an uneven load of the IF nodes that is one candidate.
 
 The model's parts at tt: gm 6.40 mS, fold division +2.13 dB (the tank is still inductive in the
 band, so C_f carries circulating current), k_sw 0.370 with a commutation of 0.587 against the
@@ -143,7 +174,7 @@ went from 20 to 92 kohm), the LO's 3rd and 5th harmonics 0.02.
 
 ## Typical curves
 
-The plots are drawn by tools/plots.py (`python3 tools/plots.py`) from the run above and the
+The plots are drawn by tools/plots.py (`python3 tools/plots.py`; `--only` draws some) from the run above and the
 recorded runs (`make twotone`, `make curves`, `make ramp`, `make losweep`). The files are
 generated and committed with their generator.
 
@@ -156,6 +187,8 @@ generated and committed with their generator.
 ![Two-tone: extracted tone and IM3 at -35 and -30 dBm a tone (make twotone), model lines through the low level's tone](twotone.png)
 
 ![Offset at LO 4 GHz, tt: 30 mismatch samples of the extracted core, and the model's sigma](offset.png)
+
+![Offset after the trim search at LO 3.1, 4.0 and 5.0 GHz, tt: 30 mismatch samples of the extracted core with the logic's RTL in the loop (trim rows of `make test`)](trim_residual.png)
 
 ![CMFB loop gain by Tian's method at each corner and fast-cold](cmfb_loop.png)
 
@@ -267,7 +300,8 @@ I_unit R_IF A_buf, follows vref as the offset's main term does, and a trim holds
 Each unit finger is a pfet_01v8 of W=1 um and L=8 um (1.7% current sigma); bit k has 2^k fingers,
 two to a device. A set bit steers its current into a common node mag, a clear bit into vss, and
 mag goes into ifp for code7 = 0 (outp - outn rises) or into ifn for code7 = 1. At code zero no
-current reaches the IF nodes, and the DAC adds 7 fF to each. With en low, vcs is at vdd and the
+current reaches the IF nodes, and the DAC adds its sign switches' junctions and 5 fF of
+estimated wiring to each. With en low, vcs is at vdd and the
 DAC is off.
 
 The code reaches the DAC from four static registers through a combinational mux on band[1:0], so a
@@ -443,6 +477,15 @@ measure.py turns a deck's waveforms into figures.
 | conv over LO levels | gain_db | recorded (`make losweep`): the conv bench at 300 to 900 mVpp, at tt and at ff_hot 1.71 V |
 | op | DC levels | recorded (`make op`) |
 | pairs | each pair's DC current | recorded (`make pairs`), schematic, 30 samples |
+| dac | dnl_lsb, step_min_lsb, lsb_mv | the DAC's transfer from operating points of the whole mixer, LO at rest, at the 27 carry codes 2^j - 1 and 2^j of both signs (every step of a binary DAC is one of its carries); 30 samples at tt |
+| dac_fs | fs_pos_mv, fs_neg_mv, fs_min_mv, lsb_mv, fs_pos_signed_mv | LO on, no RF: codes 0, +127 and -127, each a 100 ns run, mean over 60 to 100 ns |
+| trim | vres_mv, code, t_search_ns | the logic's RTL in the loop through d_cosim (Icarus) at 100 MHz, N = 1, W = 1, a noiseless comparator after a 1 ns low-pass on the outputs as dc_sign, LO on, no RF; the residual over the last 10 ns in whole LO periods once done; leaves noise out (the ctrl bench covers it) |
+| hop | t_settle_ns, step_mv | band 0 at +127 and band 1 at -127 through the logic's mux in d_cosim, the logic's 2 ns as its output delay, code pins from 1 kohm with 0.2 ns edges; band's edge to the last time the mean over one LO period is more than 1 mV from its final value |
+| iip2 | im2_uv, iip2_dbm, im2_slope, gain_db, and each at the lower level | tones 4.000 and 4.020 GHz at -35 and -30 dBm each, LO 3.940 GHz, IF tones at 60 and 80 MHz, IM2 at 20 MHz, a DFT over 75 to 125 ns; the IM2 taken along the tones' difference phase at the source and referred to the EMF through the tones' own gain |
+| ctrl | residual_pass_pct (and at LSB 0.2 and 0.35 mV), register_failures, hop_failures, reset_failures, x_outputs, search_clocks | command: the RTL under Icarus against a behavioural mixer (seeded offsets of 5 mV sigma, 0.6 mV rms of seeded noise at each dc_sign sample, 10 ns of settling), 1000 cases |
+| ctrl_flow | setup_slack_ns, hold_slack_ns, band_code_ns, drc_violations, antenna_violations, cell_count, leakage_ua, netlist_* | command: flow/flow.sh, the OpenROAD flow on sky130_fd_sc_hd and the routed netlist through the ctrl bench's tests |
+| trim_records | the 4.0 GHz code's residual at LO 3.1 and 5.0 GHz and at 85 C | recorded (`make trimrecords`): command, seeds 1 to 30 with mismatch at tt |
+| iip2_sens | each group's IM2 sensitivity and share of its sigma | recorded (`make iip2sens`): command, schematic without mismatch, one imbalance at a time |
 
 The startup bench prints t_start_us only once the supply current is within 5% of its final value
 and the IF common mode within 20 mV of vref, and only when the final current lies within 25% of

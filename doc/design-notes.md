@@ -520,19 +520,28 @@ and from the flow (flow/flow.sh), as each line says.
 ### The switches' threshold mismatch sets the IM2
 - Seen: iip2 bench (tones 4.000 and 4.020 GHz at -30 dBm each, LO 3.940 GHz, IM2 at 20 MHz), 8
   samples at tt on the extracted core: the signed IM2 referred to the input spreads with a sigma of
-  19.7 uV and lies between -66 and +52 uV at 3 sigma, IIP2 +22.6 dBm at 3 sigma against the +30 dBm
-  aimed at; without mismatch it reads 1.6 uV (IIP2 +54 dBm).
+  19.6 uV and lies between -66 and +52 uV at 3 sigma, IIP2 +22.6 dBm at 3 sigma against the +30 dBm
+  aimed at; without mismatch it reads 1.6 uV (IIP2 +55 dBm).
 - Cause, from `make iip2sens` (the same bench on the schematic without mismatch, one imbalance at a
   time; each sensitivity times its devices' sigma from the kit): a 1 mV threshold shift on one switch
   moves the IM2 by 4.3 uV, and the four switches (1.69 mV each) give 14.7 uV of sigma. Every other
-  group is under 1 uV: the loads 0.67 uV (one side 1% long: 5.5 uV), the CMFB's inputs 0.62 uV, the
-  buffer's sources 0.39 uV, the followers 0.13 uV, the transconductor 0.05 uV and the pair sources
+  group is under 1 uV: the CMFB's inputs 0.70 uV, the loads 0.68 uV (one side 1% long: 5.5 uV), the
+  buffer's sources 0.40 uV, the followers 0.14 uV, the transconductor 0.05 uV and the pair sources
   0.02 uV. A switch's threshold error moves its pair's switching instants, so the pair's low-frequency
   current (the tones' squared envelope at sa and sb) reaches the IF nodes unevenly; the pair sources'
   and the transconductor's imbalance stay common mode, C_f keeps the transconductor's own IM2
-  current out of the quad. The total, 14.7 uV, lies under the samples' 19.7 uV, within the scatter of
+  current out of the quad. The total, 14.7 uV, lies under the samples' 19.6 uV, within the scatter of
   a sigma from 8 samples (about 25%).
 - Open: the stretch row stays unmet and on signoff/pending. The lever is the switches' matching
   against the LO's slope at the gates: switch area costs the fold node's capacitance (gain at 5 GHz),
   and the plan's later step trims one gate's bias in each pair, which nulls this term and the
   switches' share of the offset together.
+
+### The model's IIP3 fell by 0.25 dB at ff_hot with the DAC at code zero
+- Seen: model bench in `make test`: IIP3 -7.58 dBm at ff_hot and -6.33 dBm at ss_hot against -7.33
+  and -6.20 dBm before the DAC; tt and ss_cold within 0.01 dB. The row's limit is -10 dBm and the
+  margin step's own target -8 dBm, both still met.
+- Cause: not isolated. At code zero the sign switch for code7 = 0 is on and joins the DAC's common
+  node mag (the off bit switches' and the other sign switch's junctions) to ifp alone, so the two IF
+  nodes are loaded unevenly; that is one candidate, not shown on a bench.
+- Open: a sign switch pair that is off at code zero would need a gate on the seven magnitude bits.

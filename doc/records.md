@@ -3,11 +3,113 @@
 Runs too long or too broad for CI, made by the make targets named with each table, and kept here
 with their failures. Every figure says whether it comes from the schematic (junction areas and
 estimated wire loads) or from the extracted core (the drawn jolmix_core with its extracted
-capacitance, the chokes, buffer and bias as schematic).
+capacitance, the chokes, buffer and bias as schematic, and from this step on the trim DAC as
+schematic too). Runs made before the trim DAC was added say so in their first line.
+
+## Offset on two draws, extracted core
+
+The three offset rows at code zero on the trim DAC's netlist: the CI draw from `make test` (.ci/run
+on a clean clone, 2026-12-25) and a second draw, `signoff sim signoff/jolmix.toml offset --corner tt
+--seed 2`, 2026-12-25, both 30 samples at tt on the extracted core (chokes, buffer, bias and DAC as
+schematic). The second draw ran on the DAC's first cut (127 one-finger devices); the DAC is the last
+instance in either cut, and on the CI draw the final DAC moved no sample by more than 0.7 uV
+against the run before the DAC was added, so the other devices kept their draws.
+
+| Draw | LO 4.0 GHz sigma (mV) | LO 3.1 GHz sigma (mV) | LO 5.0 GHz sigma (mV) | Samples from, to (mV) |
+|---|---|---|---|---|
+| CI (seeds 1 to 30) | 3.96 | 4.51 | 4.26 | -13.2 to +7.4 |
+| second (--seed 2) | 3.74 | 4.29 | 4.04 | -8.2 to +10.8 |
+| before the DAC, CI's seeds | 3.96 | 4.51 | 4.26 | the same samples within 0.7 uV |
+
+Every row holds its 5 mV limit on both draws; LO 3.1 and 5.0 GHz stay over the 4 mV aimed at
+before the trim step (signoff/pending, offset_hold).
+
+## IIP2, extracted core
+
+`make iip2`, 2026-12-25, on the extracted core with the trim DAC at code zero: the iip2 bench (tones
+4.000 and 4.020 GHz at -35 and -30 dBm each, LO 3.940 GHz, IM2 at 20 MHz) on 8 mismatch samples at
+each corner. The signed IM2 is referred to the source's EMF at -30 dBm a tone; +-28.3 uV there is
+IIP2 +30 dBm. IIP2 at 3 sigma takes the larger end of mean +- 3 sigma.
+
+| Corner | Mean (uV) | Sigma (uV) | Mean +- 3 sigma (uV) | IIP2 at 3 sigma (dBm) | Worst sample (dBm) | IM2 slope |
+|---|---|---|---|---|---|---|
+| tt | -7.3 | 19.6 | -66.2 to +51.6 | +22.6 | +25.7 | 1.89 to 2.07 |
+| ss_cold | -7.3 | 22.3 | -74.2 to +59.5 | +21.6 | +24.8 | 1.95 to 2.07 |
+| ss_hot | -6.2 | 15.0 | -51.3 to +39.0 | +24.8 | +28.0 | 1.92 to 2.04 |
+| ff_hot | -6.5 | 13.9 | -48.0 to +35.1 | +25.4 | +28.4 | 1.75 to 2.12 |
+
+The worst corner is ss_cold, where the gain is highest. At ff_hot two samples' IM2 slopes read 1.75
+and 1.76, outside 1.8 to 2.2: their IM2 are among the smallest (5.9 and 5.4 uV), where the part
+without mismatch weighs most (the bench reads 1.6 uV at tt without mismatch, IIP2 +55 dBm). Every
+other sample at every corner lies within 1.81 to 2.12.
+
+### Two tones of -23 dBm each
+
+`make iip2` (its second run: `signoff sim ... iip2 --corner tt --at atone=31.66m`), the same 8 samples
+at tt with the tones at -28 and -23 dBm each, so -20 dBm together at the higher level, where the
+pairs come near starving (2 I_pair / gm, about 85 mV peak).
+
+| Figure at -23 dBm a tone | Samples |
+|---|---|
+| Gain of the tones, from the EMF (dB) | 10.40 to 10.62 (10.91 to 11.16 at -30 dBm, 11.00 to 11.26 at -35 dBm) |
+| IM2 referred to the input, signed (uV) | -178 to +64 (sample 7: -178, against -46 at -30 dBm) |
+| IIP2 from this level (dBm) | +28.0 to +47.4 |
+| IM2 slope from -28 dBm | 1.24 to 2.04 |
+
+The wanted signal's gain is 0.5 dB down at -23 dBm a tone. The IM2 grows slower than the square
+law there (sample 7 reads 178 uV where the square law from -30 dBm gives 231 uV), so the intercept
+taken at -30 dBm is the lower one: IIP2 +25.7 dBm for the worst sample against +28.0 dBm measured
+directly at -23 dBm.
+
+### Which mismatch sets the IM2, schematic
+
+`make iip2sens`, 2026-12-25: the iip2 bench at -30 dBm a tone, tt, on the schematic (the core's
+blocks, buffer, bias and DAC as schematic) without mismatch, under one imbalance at a time
+(tools/iip2_sens.py). A gate imbalance is a 1 mV source in series with one device's gate, a load
+imbalance one side's segments 1% longer. Each group's share is its sensitivity times one device's
+sigma from the kit's coefficients, times the square root of the devices in the group. Without an
+imbalance the bench reads 0.10 uV.
+
+| Group | Sensitivity | Devices | Sigma a device | Share of the IM2's sigma (uV) |
+|---|---|---|---|---|
+| switches | -4.34 uV/mV | 4 | 1.69 mV | 14.68 |
+| CMFB inputs | -0.072 uV/mV | 4 | 4.9 mV | 0.70 |
+| loads | -5.49 uV/% | 2 sides | 0.087% | 0.68 |
+| buffer sources | -0.53 uV/mV | 2 | 0.52 mV | 0.40 |
+| followers | -0.078 uV/mV | 2 | 1.23 mV | 0.14 |
+| transconductor | -0.017 uV/mV | 2 | 2.17 mV | 0.05 |
+| pair sources | 0.006 uV/mV | 2 | 2.14 mV | 0.02 |
+| all, in power | | | | 14.71 |
+
+The samples' sigma on the extracted core is 19.6 uV at tt (8 samples, a standard error near 25%).
+
+## Trim records, extracted core
+
+`make trimrecords`, 2026-12-25 (tools/trim_records.py): seeds 1 to 30 with mismatch at tt, the trim
+rows' own samples. Each sample runs the trim bench's search at LO 4.0 GHz and 27 C, then holds the
+code found on the pins (the offset bench's deck, a 10 ps step) at LO 3.1, 4.0 and 5.0 GHz at 27 C
+and at LO 4.0 GHz at 85 C, and runs code zero at 85 C.
+
+| Figure (mV) | Sigma | Worst sample |
+|---|---|---|
+| Residual after the search at LO 4.0 GHz (the trim bench, 20 ps step) | 0.169 | -0.256 |
+| The code held at LO 4.0 GHz, 27 C | 0.171 | +0.274 |
+| The 4.0 GHz code at LO 3.1 GHz | 0.98 | -2.75 |
+| The 4.0 GHz code at LO 5.0 GHz | 0.60 | -2.28 |
+| The code held at LO 4.0 GHz, 85 C | 0.209 | +0.385 |
+| Drift of the held code from 27 to 85 C | 0.095 | -0.203 |
+| Untrimmed, LO 4.0 GHz, 85 C | 3.80 | -10.9 |
+
+A code found at one LO leaves up to 2.8 mV at another in the band: the quad's term changes with the
+fold tank's impedance across the band, so each band keeps its own code (the logic holds four). The
+trimmed offset drifts by 0.1 mV sigma and 0.2 mV at worst from 27 to 85 C, a twentieth of the
+untrimmed offset at 85 C, because the unit current follows vref / R_L as the offset does. The held
+code's residual at 27 C differs from the search's own by tens of uV: the search runs with a 20 ps
+step, the held deck with 10 ps.
 
 ## Two-tone IIP3, extracted core
 
-`make twotone CORNER=tt` (and ss_cold, ff_hot), 2026-12-25, on the extracted core (chokes, buffer
+`make twotone CORNER=tt` (and ss_cold, ff_hot), 2026-12-25, on the extracted core before the trim DAC (chokes, buffer
 and bias as schematic) with C_f 1.2 pF and the 92 kohm gate resistors, the same bench and levels
 as below.
 
@@ -24,7 +126,7 @@ at the same corners on the same extracted core. With C_f at 2.07 pF the same run
 
 ## Supply ramp, extracted core
 
-`make ramp`, 2026-12-25, on the extracted core (chokes, buffer and bias as schematic, en tied to
+`make ramp`, 2026-12-25, on the extracted core before the trim DAC (chokes, buffer and bias as schematic, en tied to
 vdd): the supply ramps from 0 to its corner's value over 100 us, every node starting from 0 V, LO
 and RF at 0. The start-up measure is the startup bench's: t_start_us is counted from the start of
 the ramp, so it follows the ramp itself, and it is printed only when the final supply current
@@ -40,7 +142,7 @@ current at the end.
 
 ## Gain over the band at every corner, extracted core
 
-`make curves`, 2026-12-25, on the extracted core with C_f 1.2 pF: the flat bench at the four
+`make curves`, 2026-12-25, on the extracted core before the trim DAC with C_f 1.2 pF: the flat bench at the four
 locked corners (the flatness row itself runs at tt only). The figures are conversion gain in dB
 at IF 10 MHz. With C_f at 2.07 pF var_db read 1.49, 1.47, 1.92 and 1.52 dB.
 
@@ -53,7 +155,7 @@ at IF 10 MHz. With C_f at 2.07 pF var_db read 1.49, 1.47, 1.92 and 1.52 dB.
 
 ## Gain against the LO level, extracted core
 
-`make losweep`, 2026-12-25, on the extracted core: the conv bench (RF 5.000 GHz, IF 10 MHz) with the
+`make losweep`, 2026-12-25, on the extracted core before the trim DAC: the conv bench (RF 5.000 GHz, IF 10 MHz) with the
 LO from 300 to 900 mVpp differential, at tt (1.8 and 1.71 V) and at ff_hot at 1.71 V. The figures
 are conversion gain in dB; doc/gain_lo.png draws them. The target of this step, within 1 dB of
 the 600 mVpp figure over 500 to 800 mVpp at tt, is missed (-1.20 and +1.51 dB) and stands on
@@ -67,7 +169,7 @@ signoff/pending.
 
 ## Power-down cycles, extracted core
 
-`make toggle`, 2026-12-25, on the extracted core (bias and buffer schematic): en from a source with
+`make toggle`, 2026-12-25, on the extracted core before the trim DAC (bias and buffer schematic): en from a source with
 1 ns edges behind 100 ohm, ten times 1 us low and 2 us high, LO and RF at 0. The first operating
 point (the first 0.5 us, from the DC solution) against 1.5 to 2 us after the last wake.
 
@@ -82,18 +184,21 @@ Every corner comes back within the 1 mV and 1% asked for.
 
 ## DC levels, extracted core
 
-`make op`, 2026-12-25: the operating point with the LO and RF sources at 0 V.
+`make op`, 2026-12-25: the operating point with the LO and RF sources at 0 V, the trim code zero.
 
 | Corner | Supply current (mA) | outp, outn (V) | ifp, ifn (V) | vref (V) | fp, fn (V) | vcm (V) | vlo (V) | vcs (V) | vbp (V) | vbt (V) | vbc (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.82 | 0.928 | 0.489 | 0.489 | 1.767 | 1.389 | 0.669 | 0.630 | 0.680 | 0.826 | 1.120 |
-| ss_cold | 3.49 | 1.125 | 0.533 | 0.535 | 1.679 | 1.396 | 0.452 | 0.438 | 0.513 | 0.849 | 1.133 |
-| ss_hot | 3.36 | 0.910 | 0.474 | 0.474 | 1.681 | 1.387 | 0.615 | 0.627 | 0.675 | 0.819 | 1.127 |
-| ff_hot | 4.32 | 0.730 | 0.444 | 0.442 | 1.854 | 1.387 | 0.915 | 0.843 | 0.861 | 0.808 | 1.117 |
+| tt | 3.91 | 0.928 | 0.489 | 0.489 | 1.767 | 1.389 | 0.669 | 0.630 | 0.680 | 0.826 | 1.120 |
+| ss_cold | 3.57 | 1.125 | 0.533 | 0.535 | 1.679 | 1.396 | 0.452 | 0.438 | 0.513 | 0.849 | 1.133 |
+| ss_hot | 3.43 | 0.910 | 0.474 | 0.474 | 1.681 | 1.387 | 0.615 | 0.627 | 0.675 | 0.819 | 1.127 |
+| ff_hot | 4.41 | 0.730 | 0.444 | 0.442 | 1.854 | 1.387 | 0.914 | 0.843 | 0.861 | 0.808 | 1.117 |
+
+Against the same run before the trim DAC, the supply current is 0.07 to 0.09 mA higher (the DAC's
+copy of I_pair and its units) and every node is within 1 mV.
 
 ## Crossings, extracted core
 
-`make crossings`, 2026-12-25, on the extracted core with C_f 1.2 pF, the 92 kohm gate resistors
+`make crossings`, 2026-12-25, on the extracted core before the trim DAC with C_f 1.2 pF, the 92 kohm gate resistors
 and the power-down switches (en tied to vdd), the same benches and corners as below. Every row
 met at every crossing; the lowest gain at 5 GHz is again at ff_lv_hot, 6.87 dB (5.46 dB with the
 LO at 500 mVpp, the lowest of the crossings there too).
