@@ -43,10 +43,16 @@ build/rtl/hop.vvp: benches/cosim_ctrl.sv $(RTL)
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn cells, each from its own script into build/layout/CELL.gds (log CELL.log)
+LAYOUT_CELLS := jolmix_core
+
 layout:
 	@mkdir -p build/layout
-	$(MAGIC) layout/build.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@test -s build/layout/jolmix_core.gds || { cat build/layout/magic.log; echo "layout: no GDS was written"; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  CELL=$$cell $(MAGIC) layout/build.tcl > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "layout: no GDS was written for $$cell"; exit 1; }; \
+	done
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png_core.py build/layout/jolmix_core.gds doc/jolmix_core_layout.png

@@ -1,6 +1,8 @@
-source layout/jolmix_core.tcl
-foreach k [lsort [array names ::pin jolmix_core,*]] { puts "PIN $k $::pin($k)" }
-puts "SIZE $::core::size"
-load jolmix_core
-gds write build/layout/jolmix_core.gds
+# builds one drawn cell into build/layout: CELL=jolmix_buf magic ... layout/build.tcl
+set cell $::env(CELL)
+source layout/$cell.tcl
+foreach k [lsort [array names ::pin $cell,*]] { puts "PIN $k $::pin($k)" }
+if {[info exists ::size($cell)]} { puts "SIZE $::size($cell)" }
+load $cell
+gds write build/layout/$cell.gds
 quit -noprompt

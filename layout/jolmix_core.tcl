@@ -195,7 +195,7 @@ proc ::core::draw {} {
         lassign [at jolmix_load $port] x y layer
         pin $port $layer $x $y
     }
-    set ::core::size [list [q $xr] [q $ytop]]
+    set ::size(jolmix_core) [list [q $xr] [q $ytop]]
     select top cell
 }
 
