@@ -1,9 +1,13 @@
 # drawing helpers that the block scripts share: um, on the kit's 5 nm grid, from an origin
 
 namespace eval ::draw {
+    namespace export *
     # origin of the cell being drawn, in its own um
     variable ox 0.0
     variable oy 0.0
+    # while set, via cuts wait in a list for paint_cuts: metal painted later over a cut replaces it
+    variable defer 0
+    variable cuts {}
 }
 
 proc ::draw::q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -41,16 +45,26 @@ proc ::draw::vw {layer x ya yb {w 0.5}} {
     rect $layer [expr {$x - $h}] [expr {min($ya, $yb) - $h}] [expr {$x + $h}] [expr {max($ya, $yb) + $h}]
 }
 
-# a via with its pads: 0 li-m1, 1 m1-m2, 2 m2-m3, 3 m3-m4
-proc ::draw::via {n x y} {
+# a via with its pads (half sides px, py): 0 li-m1, 1 m1-m2, 2 m2-m3, 3 m3-m4
+proc ::draw::via {n x y {px ""} {py ""}} {
     set lo [lindex {locali metal1 metal2 metal3} $n]
     set hi [lindex {metal1 metal2 metal3 metal4} $n]
     set c [lindex {mcon via1 via2 via3} $n]
-    set p [lindex {0.17 0.2 0.2 0.26} $n]
+    if {$px eq ""} { set px [lindex {0.17 0.2 0.2 0.26} $n] }
+    if {$py eq ""} { set py $px }
     set v [lindex {0.085 0.13 0.14 0.16} $n]
-    rect $lo [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $hi [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $c [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    rect $lo [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    rect $hi [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    if {$::draw::defer} {
+        lappend ::draw::cuts $c [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    } else {
+        rect $c [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    }
+}
+
+proc ::draw::paint_cuts {} {
+    foreach {layer xa ya xb yb} $::draw::cuts { rect $layer $xa $ya $xb $yb }
+    set ::draw::cuts {}
 }
 
 # a stack of vias from metal a up to metal b (0 = li), at one point
@@ -61,10 +75,11 @@ proc ::draw::stack {a b x y} {
 # a kit device from its generator, centred on (cx, cy); returns its box: x0 y0 x1 y1
 proc ::draw::dev {name gen cx cy args} {
     variable ox; variable oy
+    set old [lindex [units] 0]
+    units microns
     box 0 0 0 0
     eval [list magic::gencell sky130::$gen $name] $args
     select cell $name
-    units microns
     lassign [box values] x0 y0 x1 y1
     set w [expr {$x1 - $x0}]
     set h [expr {$y1 - $y0}]
@@ -72,7 +87,24 @@ proc ::draw::dev {name gen cx cy args} {
     set lly [q [expr {$cy + $oy - $h / 2.0}]]
     move to ${llx}um ${lly}um
     select clear
+    units $old
     return [list [expr {$llx - $ox}] [expr {$lly - $oy}] [expr {$llx - $ox + $w}] [expr {$lly - $oy + $h}]]
+}
+
+# a kit device from its generator, its box's lower-left corner at (x, y); returns its box
+proc ::draw::place {name gen x y args} {
+    variable ox; variable oy
+    set old [lindex [units] 0]
+    units microns
+    box 0 0 0 0
+    eval [list magic::gencell sky130::$gen $name] $args
+    select cell $name
+    move to [q [expr {$x + $ox}]]um [q [expr {$y + $oy}]]um
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    units $old
+    return [list [expr {$x0 - $ox}] [expr {$y0 - $oy}] [expr {$x1 - $ox}] [expr {$y1 - $oy}]]
 }
 
 # a drawn block placed in parent with its own origin at (dx, dy); returns its box in parent's um
@@ -97,14 +129,15 @@ proc ::draw::put {cell inst parent dx dy} {
 proc ::draw::at {cell port} {
     lassign $::pin($cell,$port) x y layer
     lassign $::draw::org($cell) dx dy
+    set layer [string map {m1 metal1 m2 metal2 m3 metal3 m4 metal4} $layer]
     return [list [expr {$x + $dx}] [expr {$y + $dy}] $layer]
 }
 
-# a port of cell on metal: a square of side s centred on (x, y), labelled, recorded in ::pin
-proc ::draw::pin {cell name layer x y {s 1.0}} {
+# a port of cell on metal: a rectangle of sides sx, sy centred on (x, y), labelled, recorded in ::pin
+proc ::draw::pin {cell name layer x y {sx 1.0} {sy ""}} {
     variable ox; variable oy
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    if {$sy eq ""} { set sy $sx }
+    rect $layer [expr {$x - $sx / 2.0}] [expr {$y - $sy / 2.0}] [expr {$x + $sx / 2.0}] [expr {$y + $sy / 2.0}]
     label $name c $layer
     port make
     set ::pin($cell,$name) [list [q [expr {$x + $ox}]] [q [expr {$y + $oy}]] $layer]

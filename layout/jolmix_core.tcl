@@ -3,6 +3,7 @@
 namespace eval ::core {
     variable dir [file dirname [info script]]
 }
+source [file join $::core::dir draw.tcl]
 source [file join $::core::dir jolmix_gm.tcl]
 source [file join $::core::dir jolmix_quad.tcl]
 source [file join $::core::dir jolmix_load.tcl]
@@ -19,77 +20,11 @@ namespace eval ::core {
     variable wt 0.6
 }
 
-proc ::core::q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc ::core::rect {layer xa ya xb yb} {
-    box [q [expr {min($xa, $xb)}]]um [q [expr {min($ya, $yb)}]]um \
-        [q [expr {max($xa, $xb)}]]um [q [expr {max($ya, $yb)}]]um
-    paint $layer
-}
-
-# wires centred on a line, and vias with their pads
-proc ::core::hw {layer y xa xb w} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($xa, $xb) - $h}] [expr {$y - $h}] [expr {max($xa, $xb) + $h}] [expr {$y + $h}]
-}
-proc ::core::vw {layer x ya yb w} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($ya, $yb) - $h}] [expr {$x + $h}] [expr {max($ya, $yb) + $h}]
-}
-proc ::core::via {n x y} {
-    set lo [lindex {metal1 metal2 metal3} [expr {$n - 1}]]
-    set hi [lindex {metal2 metal3 metal4} [expr {$n - 1}]]
-    set c [lindex {via1 via2 via3} [expr {$n - 1}]]
-    set p [lindex {0.2 0.2 0.26} [expr {$n - 1}]]
-    set v [lindex {0.13 0.14 0.16} [expr {$n - 1}]]
-    rect $lo [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $hi [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $c [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
-}
-
-# a block instance with its own origin at (dx, dy)
-proc ::core::put {cell inst dx dy} {
-    load $cell
-    select top cell
-    units microns
-    set cb [box values]
-    load jolmix_core
-    box 0um 0um 0um 0um
-    getcell $cell
-    identify $inst
-    select cell $inst
-    move to [q [expr {$dx + [lindex $cb 0]}]]um [q [expr {$dy + [lindex $cb 1]}]]um
-    select clear
-    set ::core::org($cell) [list $dx $dy]
-    return [list [expr {$dx + [lindex $cb 0]}] [expr {$dy + [lindex $cb 1]}] \
-        [expr {$dx + [lindex $cb 2]}] [expr {$dy + [lindex $cb 3]}]]
-}
-
-# a block's pin in core coordinates: x y layer
-proc ::core::at {cell port} {
-    lassign $::pin($cell,$port) x y layer
-    lassign $::core::org($cell) dx dy
-    set layer [string map {m1 metal1 m2 metal2 m3 metal3 m4 metal4} $layer]
-    return [list [expr {$x + $dx}] [expr {$y + $dy}] $layer]
-}
-
-proc ::core::pin {name layer x y} {
-    rect $layer [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    box [q [expr {$x - 0.5}]]um [q [expr {$y - 0.5}]]um [q [expr {$x + 0.5}]]um [q [expr {$y + 0.5}]]um
-    label $name c $layer
-    port make
-    set ::pin(jolmix_core,$name) [list [q $x] [q $y] [string map {metal m} $layer]]
-}
-
 proc ::core::draw {} {
     variable x0; variable bus; variable gap_gm; variable gap_quad; variable gap_load
     variable wt
-    units microns
-    snap internal
-    drc off
-    load jolmix_core
-    select top cell
-    delete
+    namespace import ::draw::*
+    cell jolmix_core
 
     # block axes from their mirrored pins
     lassign $::pin(jolmix_gm,rfp) a; lassign $::pin(jolmix_gm,rfn) b
@@ -101,11 +36,11 @@ proc ::core::draw {} {
 
     # blocks, bottom to top
     set yg [expr {$bus + $gap_gm - 2.0}]
-    set bg [put jolmix_gm xgm [expr {$x0 - $axg}] $yg]
+    set bg [put jolmix_gm xgm jolmix_core [expr {$x0 - $axg}] $yg]
     set yq [expr {[lindex $bg 3] + $gap_quad}]
-    set bq [put jolmix_quad xquad [expr {$x0 - $axq}] $yq]
+    set bq [put jolmix_quad xquad jolmix_core [expr {$x0 - $axq}] $yq]
     set yl [expr {[lindex $bq 3] + $gap_load}]
-    set bl [put jolmix_load xload [expr {$x0 - $axl}] $yl]
+    set bl [put jolmix_load xload jolmix_core [expr {$x0 - $axl}] $yl]
     set xl 0.0
     set xr [expr {2.0 * $x0}]
     set ytop [lindex $bl 3]
@@ -167,33 +102,33 @@ proc ::core::draw {} {
     foreach port {rfp rfn vcm vbt vbc} {
         lassign [at jolmix_gm $port] x y layer
         vw $layer $x 0.5 $y 1.0
-        pin $port $layer $x 0.5
+        pin jolmix_core $port $layer $x 0.5
     }
-    pin vss metal1 [expr {$x0 + 30.0}] 0.5
+    pin jolmix_core vss metal1 [expr {$x0 + 30.0}] 0.5
 
     # ports on the side edges
     foreach {port cell edge} [list lop jolmix_quad $xl vlo jolmix_quad $xl lon jolmix_quad $xr vcs jolmix_quad $xr] {
         lassign [at $cell $port] x y layer
         hw $layer $y $x $edge 1.0
-        pin $port $layer [expr {$edge < $x0 ? $edge + 0.5 : $edge - 0.5}] $y
+        pin jolmix_core $port $layer [expr {$edge < $x0 ? $edge + 0.5 : $edge - 0.5}] $y
     }
     foreach port {ifp ifn} {
         lassign [at jolmix_quad $port] qx
         set e $ifend($port)
         hw metal3 $yi $qx $e 0.4
-        pin $port metal3 [expr {$e < $x0 ? $e + 0.5 : $e - 0.5}] $yi
+        pin jolmix_core $port metal3 [expr {$e < $x0 ? $e + 0.5 : $e - 0.5}] $yi
     }
     # fold-node pins stay on the tank straps: out to the edge they would add 5 fF a side
     foreach port {fp fn} {
         lassign [at jolmix_quad $port] qx
-        pin $port metal3 $qx $yj
+        pin jolmix_core $port metal3 $qx $yj
     }
-    pin vdd metal1 [expr {$xr - 0.5}] [expr {$lyd - 3.0}]
+    pin jolmix_core vdd metal1 [expr {$xr - 0.5}] [expr {$lyd - 3.0}]
 
     # ports on the top edge: the load's pins
     foreach port {vcs_o vref vbp} {
         lassign [at jolmix_load $port] x y layer
-        pin $port $layer $x $y
+        pin jolmix_core $port $layer $x $y
     }
     set ::size(jolmix_core) [list [q $xr] [q $ytop]]
     select top cell

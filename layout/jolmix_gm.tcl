@@ -1,5 +1,7 @@
 # coordinates in um, lower-left of the block at 0,0, symmetric about x = 39.2
 
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval ::jolmix_gm {
     variable x0 39.2
     variable ytop 49.0
@@ -11,79 +13,45 @@ namespace eval ::jolmix_gm {
     variable xcap 26.5
 }
 
-# paint a rectangle, x relative to the axis, y absolute
-proc ::jolmix_gm::rect {layer x1 y1 x2 y2} {
-    variable x0
-    box [format %.3fum [expr {$x0 + $x1}]] [format %.3fum $y1] \
-        [format %.3fum [expr {$x0 + $x2}]] [format %.3fum $y2]
-    paint $layer
-}
-
-# a generator instance with its centre at (x, y)
-proc ::jolmix_gm::device {name x y gen args} {
-    variable x0
-    box 0 0 0 0
-    eval [list magic::gencell sky130::$gen $name] $args
-    select cell $name
-    set b [box values]
-    set w [expr {[lindex $b 2] - [lindex $b 0]}]
-    set h [expr {[lindex $b 3] - [lindex $b 1]}]
-    move to [format %.3fum [expr {$x0 + $x - $w / 2.0}]] [format %.3fum [expr {$y - $h / 2.0}]]
-    select clear
-}
-
-proc ::jolmix_gm::pin {name index layer x1 y1 x2 y2} {
-    variable x0
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-    set ::pin(jolmix_gm,$name) [list [format %.3f [expr {$x0 + ($x1 + $x2) / 2.0}]] \
-        [format %.3f [expr {($y1 + $y2) / 2.0}]] $layer]
-}
-
 proc ::jolmix_gm::draw {} {
     variable x0; variable ytop; variable yp; variable yc; variable yt
     variable yr; variable ycap; variable xcap
 
-    units microns
-    snap internal
-    drc off
-    load jolmix_gm
-    select top cell
-    delete
+    namespace import ::draw::*
+    cell jolmix_gm
+    origin $x0 0.0
 
     # input caps: two 22.6 um units in a column, bottom plate (met3) on the rf pin;
     # the left one is mirrored so both bottom-plate straps face outwards
-    device cap_p [expr {-$xcap}] $ycap sky130_fd_pr__cap_mim_m3_1 w 22.6 l 22.6 nx 1 ny 2
+    dev cap_p sky130_fd_pr__cap_mim_m3_1 [expr {-$xcap}] $ycap w 22.6 l 22.6 nx 1 ny 2
     select cell cap_p
     sideways
     set b [box values]
-    move to [format %.3fum [expr {$x0 - $xcap - ([lindex $b 2] - [lindex $b 0]) / 2.0}]] \
-        [format %.3fum [lindex $b 1]]
+    move to [q [expr {$x0 - $xcap - ([lindex $b 2] - [lindex $b 0]) / 2.0}]]um [q [lindex $b 1]]um
     select clear
-    device cap_n $xcap $ycap sky130_fd_pr__cap_mim_m3_1 w 22.6 l 22.6 nx 1 ny 2
+    dev cap_n sky130_fd_pr__cap_mim_m3_1 $xcap $ycap w 22.6 l 22.6 nx 1 ny 2
 
     # gate bias resistors
-    device res_p -11.5 $yr sky130_fd_pr__res_high_po_0p69 l 30
-    device res_n 11.5 $yr sky130_fd_pr__res_high_po_0p69 l 30
+    dev res_p sky130_fd_pr__res_high_po_0p69 -11.5 $yr l 30
+    dev res_n sky130_fd_pr__res_high_po_0p69 11.5 $yr l 30
 
     # tail sink, gate on top; cascode, gate below and short strips, to keep vt small
-    device tail_sink 0 $yt sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 20 guard 1 topc 1 botc 0
-    device tail_cascode 0 $yc sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 20 guard 1 topc 0 botc 1 \
+    dev tail_sink sky130_fd_pr__nfet_01v8 0 $yt w 10 l 0.5 nf 20 guard 1 topc 1 botc 0
+    dev tail_cascode sky130_fd_pr__nfet_01v8 0 $yc w 10 l 0.5 nf 20 guard 1 topc 0 botc 1 \
         viadrn 30 viasrc 30
 
     # pair: dummy A B B A dummy, two fingers a piece (A = XMP, B = XMN); the drain
     # (middle) strip has metal only at its centre, for less drain to source coupling
     set pieces {-4.5 dummy_l -2.7 pair_p1 -0.9 pair_n1 0.9 pair_n2 2.7 pair_p2 4.5 dummy_r}
     foreach {x name} $pieces {
-        device $name $x $yp sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 2 guard 0 topc 0 botc 1 \
+        dev $name sky130_fd_pr__nfet_01v8 $x $yp w 4 l 0.15 nf 2 guard 0 topc 0 botc 1 \
             viasrc 30
     }
 
     # pair guard ring, tied to vss through the dummies
     tech unlock *
-    box [format %.3fum [expr {$x0 - 6.0}]] [format %.3fum [expr {$yp - 3.2}]] \
-        [format %.3fum [expr {$x0 + 6.0}]] [format %.3fum [expr {$yp + 3.2}]]
+    box [q [expr {$x0 - 6.0}]]um [q [expr {$yp - 3.2}]]um \
+        [q [expr {$x0 + 6.0}]]um [q [expr {$yp + 3.2}]]um
     # the kit's ring painter reads the box in internal units
     units internal
     sky130::guard_ring_draw psc psd
@@ -201,14 +169,14 @@ proc ::jolmix_gm::draw {} {
 
     # pins
     set yb [expr {$ycap - 23.6}]
-    pin rfp 1 metal3 [expr {-$xcap - 1.0}] 0 [expr {-$xcap + 1.0}] $yb
-    pin rfn 2 metal3 [expr {$xcap - 1.0}] 0 [expr {$xcap + 1.0}] $yb
-    pin fp 3 metal2 -1.4 [expr {$ytop - 1.0}] -0.4 $ytop
-    pin fn 4 metal3 0.4 [expr {$ytop - 1.0}] 1.4 $ytop
-    pin vcm 5 metal3 -0.5 0 0.5 2.5
-    pin vbt 6 metal2 -10.0 0 -9.0 1.0
-    pin vbc 7 metal2 9.0 0 10.0 1.0
-    pin vss 8 metal2 -4.0 0 -3.0 1.0
+    pin jolmix_gm rfp metal3 [expr {-$xcap}] [expr {$yb / 2.0}] 2.0 $yb
+    pin jolmix_gm rfn metal3 $xcap [expr {$yb / 2.0}] 2.0 $yb
+    pin jolmix_gm fp metal2 -0.9 [expr {$ytop - 0.5}]
+    pin jolmix_gm fn metal3 0.9 [expr {$ytop - 0.5}]
+    pin jolmix_gm vcm metal3 0.0 1.25 1.0 2.5
+    pin jolmix_gm vbt metal2 -9.5 0.5
+    pin jolmix_gm vbc metal2 9.5 0.5
+    pin jolmix_gm vss metal2 -3.5 0.5
     rect metal2 3.0 0 4.0 1.0
     label vss c metal2
     port make 8

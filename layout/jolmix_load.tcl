@@ -1,5 +1,7 @@
 # IF load resistors and the DDA with its compensation MIM
 
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval ::load {
     # load resistors: each load is 'parallel' strings of 'series' segments of res_high_po
     variable series 2
@@ -10,61 +12,9 @@ namespace eval ::load {
     variable mim_side 22.4
 }
 
-proc ::load::q {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc ::load::rect {layer xa ya xb yb} {
-    set x0 [expr {min($xa, $xb) + $::load::x0}]
-    set x1 [expr {max($xa, $xb) + $::load::x0}]
-    set y0 [expr {min($ya, $yb)}]
-    set y1 [expr {max($ya, $yb)}]
-    box [::load::q $x0]um [::load::q $y0]um [::load::q $x1]um [::load::q $y1]um
-    paint $layer
-}
-
-# horizontal and vertical wires, centred on a line
-proc ::load::hw {layer y xa xb {w 0.5}} {
-    set h [expr {$w / 2.0}]
-    ::load::rect $layer [expr {min($xa, $xb) - $h}] [expr {$y - $h}] [expr {max($xa, $xb) + $h}] [expr {$y + $h}]
-}
-proc ::load::vw {layer x ya yb {w 0.5}} {
-    set h [expr {$w / 2.0}]
-    ::load::rect $layer [expr {$x - $h}] [expr {min($ya, $yb) - $h}] [expr {$x + $h}] [expr {max($ya, $yb) + $h}]
-}
-
-# vias with their metal pads (metals first, the cut region last)
-proc ::load::v1 {x y} {
-    ::load::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    ::load::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    lappend ::load::cuts via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc ::load::v2 {x y} {
-    ::load::rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    ::load::rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    lappend ::load::cuts via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc ::load::v3 {x y} {
-    ::load::rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    ::load::rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    lappend ::load::cuts via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# a kit device from its generator, centred on (cx, cy)
-proc ::load::dev {name type cx cy args} {
-    box 0 0 0 0
-    eval magic::gencell sky130::$type $name $args
-    select cell $name
-    set b [box values]
-    set w [expr {[lindex $b 2] - [lindex $b 0]}]
-    set h [expr {[lindex $b 3] - [lindex $b 1]}]
-    set llx [expr {round(($cx + $::load::x0) * 200.0) - $w / 2}]
-    set lly [expr {round($cy * 200.0) - $h / 2}]
-    move to [format %.3f [expr {$llx / 200.0}]]um [format %.3f [expr {$lly / 200.0}]]um
-    select clear
-}
-
 # MOS with its guard ring: stripes, gate pads, ring side strips
 proc ::load::mos {name type nmos w l nf cx cy} {
-    ::load::dev $name $type $cx $cy w $w l $l nf $nf guard 1 viagl 100 viagr 100
+    ::draw::dev $name $type $cx $cy w $w l $l nf $nf guard 1 viagl 100 viagr 100
     set p [expr {$l + 0.29}]
     set ::load::stripe($name) {}
     for {set i 0} {$i <= $nf} {incr i} {
@@ -87,24 +37,15 @@ proc ::load::gate {name side yto} {
     } else {
         set ya [expr {$cy - $g1}]; set yb [expr {$cy - $g0}]
     }
-    ::load::rect metal1 [expr {$cx - $hx}] $ya [expr {$cx + $hx}] $yb
-    ::load::rect metal1 [expr {$cx - 0.15}] [expr {($ya + $yb) / 2.0}] [expr {$cx + 0.15}] $yto
-    ::load::v1 $cx $yto
+    ::draw::rect metal1 [expr {$cx - $hx}] $ya [expr {$cx + $hx}] $yb
+    ::draw::rect metal1 [expr {$cx - 0.15}] [expr {($ya + $yb) / 2.0}] [expr {$cx + 0.15}] $yto
+    ::draw::via 1 $cx $yto 0.13 0.16
 }
 
 # via on stripe i (0 = left) of a device at height y
-proc ::load::sv {name i y} { ::load::v1 [lindex $::load::stripe($name) $i] $y }
+proc ::load::sv {name i y} { ::draw::via 1 [lindex $::load::stripe($name) $i] $y 0.13 0.16 }
 proc ::load::ringv {name y} {
-    foreach x $::load::side($name) { ::load::v1 $x $y }
-}
-
-proc ::load::pin {name x y layer} {
-    ::load::rect $layer [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    set xb [expr {$x + $::load::x0}]
-    box [::load::q [expr {$xb - 0.5}]]um [::load::q [expr {$y - 0.5}]]um [::load::q [expr {$xb + 0.5}]]um [::load::q [expr {$y + 0.5}]]um
-    label $name center $layer
-    port make
-    set ::pin(jolmix_load,$name) [list [::load::q $xb] [::load::q $y] $layer]
+    foreach x $::load::side($name) { ::draw::via 1 $x $y 0.13 0.16 }
 }
 
 proc ::load::draw {} {
@@ -119,9 +60,9 @@ proc ::load::draw {} {
     set oldunits [lindex [units] 0]
     # the generator boxes below are read in internal units
     units internal
-    # cuts are painted last: metal painted later over a cut would replace it
-    set ::load::cuts {}
     set ::load::x0 [expr {38.0 + $mim_side + 1.86 + 0.5}]
+    ::draw::origin $::load::x0 0.0
+    set ::draw::defer 1
     array unset ::load::stripe
     array unset ::load::side
     array unset ::load::gpad
@@ -151,7 +92,7 @@ proc ::load::draw {} {
     set ring_yt [expr {$yL + $hl + 2.76}]
     set yLt [expr {$ring_yt + 1.04}]
 
-    ::load::dev rload sky130_fd_pr__res_high_po_5p73 0 $yL w $load_width l $load_length nx $nx guard 1 viagb 100 viagt 100
+    ::draw::dev rload sky130_fd_pr__res_high_po_5p73 0 $yL w $load_width l $load_length nx $nx guard 1 viagb 100 viagt 100
 
     for {set i 0} {$i < $nx} {incr i} { set xr($i) [expr {($i - ($nx - 1) / 2.0) * $pitch}] }
     set phw [expr {$load_width / 2.0 - 0.02}]
@@ -181,18 +122,18 @@ proc ::load::draw {} {
     }
 
     # vss ends and dummies onto the ring, wide vss strips along the ring
-    ::load::rect metal1 [expr {-$ring_x}] 0.3 $ring_x [expr {$ring_yb + 0.23}]
-    ::load::rect metal1 [expr {-$ring_x}] [expr {$ring_yt - 0.23}] $ring_x $yLt
+    ::draw::rect metal1 [expr {-$ring_x}] 0.3 $ring_x [expr {$ring_yb + 0.23}]
+    ::draw::rect metal1 [expr {-$ring_x}] [expr {$ring_yt - 0.23}] $ring_x $yLt
     foreach sgn {-1 1} {
-        ::load::rect metal1 [expr {$sgn * ($ring_x - 0.35)}] 0.3 [expr {$sgn * ($ring_x + 0.3)}] $yLt
+        ::draw::rect metal1 [expr {$sgn * ($ring_x - 0.35)}] 0.3 [expr {$sgn * ($ring_x + 0.3)}] $yLt
     }
     foreach side {bottom top} {
         for {set i 0} {$i < $nx} {incr i} {
             if {$end($i,$side) ne "vss"} continue
             if {$side eq "bottom"} {
-                ::load::rect metal1 [expr {$xr($i) - $phw}] $ring_yb [expr {$xr($i) + $phw}] [lindex $pad(bottom) 0]
+                ::draw::rect metal1 [expr {$xr($i) - $phw}] $ring_yb [expr {$xr($i) + $phw}] [lindex $pad(bottom) 0]
             } else {
-                ::load::rect metal1 [expr {$xr($i) - $phw}] [lindex $pad(top) 1] [expr {$xr($i) + $phw}] $ring_yt
+                ::draw::rect metal1 [expr {$xr($i) - $phw}] [lindex $pad(top) 1] [expr {$xr($i) + $phw}] $ring_yt
             }
         }
     }
@@ -214,7 +155,7 @@ proc ::load::draw {} {
             set pl [lsort -integer $pos($side,$n)]
             set a [lindex $pl 0]; set z [lindex $pl end]
             if {$z - $a == [llength $pl] - 1 && ![string match if* $n]} {
-                ::load::rect metal1 [expr {$xr($a) - $phw}] [lindex $pad($side) 0] [expr {$xr($z) + $phw}] [lindex $pad($side) 1]
+                ::draw::rect metal1 [expr {$xr($a) - $phw}] [lindex $pad($side) 0] [expr {$xr($z) + $phw}] [lindex $pad($side) 1]
                 continue
             }
             # a level that no overlapping track uses
@@ -227,8 +168,8 @@ proc ::load::draw {} {
             lappend spans [list $a $z $lv]
             set yt [expr {$ymid + ($lv == 0 ? -0.45 : 0.45)}]
             set track($side,$n) [list $a $z $yt]
-            ::load::hw metal2 $yt $xr($a) $xr($z)
-            foreach i $pl { ::load::v1 $xr($i) $yt }
+            ::draw::hw metal2 $yt $xr($a) $xr($z)
+            foreach i $pl { ::draw::via 1 $xr($i) $yt 0.13 0.16 }
         }
     }
 
@@ -240,14 +181,14 @@ proc ::load::draw {} {
         set other [expr {$port eq "ifp" ? "ifn" : "ifp"}]
         lassign $track(bottom,$other) oa oz
         if {$xo >= $xr($oa) - 0.5 && $xo <= $xr($oz) + 0.5} { error "jolmix_load: $port drop crosses $other" }
-        ::load::vw metal2 $xo 0.5 $yt 1.0
-        ::load::hw metal2 $yt $xo [expr {$sgn * $xside}]
-        ::load::v2 [expr {$sgn * $xside}] $yt
+        ::draw::vw metal2 $xo 0.5 $yt 1.0
+        ::draw::hw metal2 $yt $xo [expr {$sgn * $xside}]
+        ::draw::via 2 [expr {$sgn * $xside}] $yt 0.25
         set ifdrop($port) [list $xo $yt]
     }
 
     # vss pin: from the bottom strip out to the right edge
-    foreach k {0 1 2} { ::load::v1 [expr {$ring_x - 0.6 - 0.6 * $k}] 1.0 }
+    foreach k {0 1 2} { ::draw::via 1 [expr {$ring_x - 0.6 - 0.6 * $k}] 1.0 0.13 0.16 }
 
     # rows of the DDA
     set yN [expr {$yLt + 7.5}]
@@ -278,7 +219,7 @@ proc ::load::draw {} {
     # degeneration: dummy, R1A, R1B, R2B, R2A, dummy
     set dl 19.8
     set dp 0.83
-    ::load::dev rdeg sky130_fd_pr__res_high_po_0p35 0 $yR w 0.35 l $dl nx 6 guard 1 viagb 100 viagt 100
+    ::draw::dev rdeg sky130_fd_pr__res_high_po_0p35 0 $yR w 0.35 l $dl nx 6 guard 1 viagb 100 viagt 100
     for {set i 0} {$i < 6} {incr i} { set xd($i) [expr {($i - 2.5) * $dp}] }
     set dpb [list [expr {$yR - $dl / 2.0 - 2.05}] [expr {$yR - $dl / 2.0 + 0.055}]]
     set dpt [list [expr {$yR + $dl / 2.0 - 0.055}] [expr {$yR + $dl / 2.0 + 2.05}]]
@@ -296,35 +237,35 @@ proc ::load::draw {} {
     set mh [expr {2 * $mim_side + 3.2}]
     set yM [expr {$ytop - 2.8 - $mh / 2.0}]
     set xmim [expr {38.0 + $mw / 2.0}]
-    ::load::dev cl sky130_fd_pr__cap_mim_m3_1 [expr {-$xmim}] $yM w $mim_side l $mim_side nx 1 ny 2
-    ::load::dev cr sky130_fd_pr__cap_mim_m3_1 $xmim $yM w $mim_side l $mim_side nx 1 ny 2
+    ::draw::dev cl sky130_fd_pr__cap_mim_m3_1 [expr {-$xmim}] $yM w $mim_side l $mim_side nx 1 ny 2
+    ::draw::dev cr sky130_fd_pr__cap_mim_m3_1 $xmim $yM w $mim_side l $mim_side nx 1 ny 2
     set xleft [expr {-$xmim - $mw / 2.0 - 0.5}]
     set xright [expr {$xmim + $mw / 2.0 + 0.5}]
 
     # nets
     # vss: NMOS sources and rings, drops to the load ring, degeneration ring
-    ::load::hw metal2 [expr {$yN - 2.5}] -9.6 9.6
+    ::draw::hw metal2 [expr {$yN - 2.5}] -9.6 9.6
     foreach d {n1 n2 n3 n4} {
         ::load::sv $d 0 [expr {$yN - 2.5}]
         ::load::sv $d 2 [expr {$yN - 2.5}]
         ::load::ringv $d [expr {$yN - 2.5}]
     }
     foreach x {-9.0 9.0} {
-        ::load::vw metal2 $x [expr {$yN - 2.5}] [expr {$yLt - 0.5}]
-        ::load::v1 $x [expr {$yLt - 0.5}]
+        ::draw::vw metal2 $x [expr {$yN - 2.5}] [expr {$yLt - 0.5}]
+        ::draw::via 1 $x [expr {$yLt - 0.5}] 0.13 0.16
     }
-    ::load::rect metal1 -0.3 [expr {$dring_b - 0.1}] 0.3 [expr {$dring_b + 0.33}]
-    ::load::v1 0 [expr {$dring_b + 0.1}]
-    ::load::vw metal2 0 [expr {$dring_b + 0.1}] [expr {$yN - 2.5}]
+    ::draw::rect metal1 -0.3 [expr {$dring_b - 0.1}] 0.3 [expr {$dring_b + 0.33}]
+    ::draw::via 1 0 [expr {$dring_b + 0.1}] 0.13 0.16
+    ::draw::vw metal2 0 [expr {$dring_b + 0.1}] [expr {$yN - 2.5}]
     foreach i {0 5} {
-        ::load::rect metal1 [expr {$xd($i) - 0.125}] $dring_b [expr {$xd($i) + 0.125}] [lindex $dpb 0]
-        ::load::rect metal1 [expr {$xd($i) - 0.125}] [lindex $dpt 1] [expr {$xd($i) + 0.125}] $dring_t
+        ::draw::rect metal1 [expr {$xd($i) - 0.125}] $dring_b [expr {$xd($i) + 0.125}] [lindex $dpb 0]
+        ::draw::rect metal1 [expr {$xd($i) - 0.125}] [lindex $dpt 1] [expr {$xd($i) + 0.125}] $dring_t
     }
-    ::load::hw metal2 1.0 [expr {$ring_x - 1.9}] $xright 1.0
+    ::draw::hw metal2 1.0 [expr {$ring_x - 1.9}] $xright 1.0
 
     # x: A drains, N1 drain and gate, N2 gate; y: B drains, N3 drain and gate, N4 gate
-    ::load::hw metal2 [expr {$yI + 1.65}] [expr {-$pc - 1.5 * $ip - 0.6}] [expr {$pc + 1.5 * $ip + 0.6}]
-    ::load::hw metal2 [expr {$yI + 0.55}] [expr {-$pc - 0.5 * $ip - 0.6}] [expr {$pc + 0.5 * $ip + 0.6}]
+    ::draw::hw metal2 [expr {$yI + 1.65}] [expr {-$pc - 1.5 * $ip - 0.6}] [expr {$pc + 1.5 * $ip + 0.6}]
+    ::draw::hw metal2 [expr {$yI + 0.55}] [expr {-$pc - 0.5 * $ip - 0.6}] [expr {$pc + 0.5 * $ip + 0.6}]
     foreach nm [array names role] {
         set di [expr {$psgn($nm) < 0 ? 1 : 0}]
         set si [expr {1 - $di}]
@@ -341,59 +282,59 @@ proc ::load::draw {} {
     }
     foreach d {n2 n1 n3 n4} net {vcs_o x y z} to {-31.0 -4.5 4.5 10.5} {
         ::load::sv $d 1 [expr {$yN + 2.5}]
-        ::load::hw metal2 [expr {$yN + 2.5}] [lindex $::load::stripe($d) 1] $to
-        ::load::v2 $to [expr {$yN + 2.5}]
+        ::draw::hw metal2 [expr {$yN + 2.5}] [lindex $::load::stripe($d) 1] $to
+        ::draw::via 2 $to [expr {$yN + 2.5}] 0.25
     }
     foreach d {n2 n1 n3 n4} { ::load::gate $d top [expr {$yN + 7.0}] }
-    ::load::hw metal2 [expr {$yN + 7.0}] -7.5 -2.5
-    ::load::hw metal2 [expr {$yN + 7.0}] 2.5 7.5
-    ::load::v2 -4.5 [expr {$yN + 7.0}]
-    ::load::v2 4.5 [expr {$yN + 7.0}]
-    ::load::vw metal3 -4.5 [expr {$yN + 2.5}] [expr {$yI + 1.65}] 0.4
-    ::load::v2 -4.5 [expr {$yI + 1.65}]
-    ::load::vw metal3 4.5 [expr {$yN + 2.5}] [expr {$yI + 0.55}] 0.4
-    ::load::v2 4.5 [expr {$yI + 0.55}]
+    ::draw::hw metal2 [expr {$yN + 7.0}] -7.5 -2.5
+    ::draw::hw metal2 [expr {$yN + 7.0}] 2.5 7.5
+    ::draw::via 2 -4.5 [expr {$yN + 7.0}] 0.25
+    ::draw::via 2 4.5 [expr {$yN + 7.0}] 0.25
+    ::draw::vw metal3 -4.5 [expr {$yN + 2.5}] [expr {$yI + 1.65}] 0.4
+    ::draw::via 2 -4.5 [expr {$yI + 1.65}] 0.25
+    ::draw::vw metal3 4.5 [expr {$yN + 2.5}] [expr {$yI + 0.55}] 0.4
+    ::draw::via 2 4.5 [expr {$yI + 0.55}] 0.25
 
     # sources to the degeneration resistors
     foreach pair {1 2} sgn {-1 1} {
         set ia [expr {$sgn < 0 ? 1 : 4}]
         set ib [expr {$sgn < 0 ? 2 : 3}]
-        ::load::hw metal2 [expr {$yI - 0.55}] [expr {$sgn * ($pc + 1.5 * $ip + 0.6)}] $xd($ia)
-        ::load::hw metal2 [expr {$yI - 1.65}] [expr {$sgn * ($pc + 0.5 * $ip + 0.6)}] $xd($ib)
-        ::load::rect metal1 [expr {$xd($ia) - 0.125}] [lindex $dpb 0] [expr {$xd($ia) + 0.125}] [expr {$yI - 0.55}]
-        ::load::v1 $xd($ia) [expr {$yI - 0.55}]
-        ::load::rect metal1 [expr {$xd($ib) - 0.125}] [lindex $dpb 0] [expr {$xd($ib) + 0.125}] [expr {$yI - 1.65}]
-        ::load::v1 $xd($ib) [expr {$yI - 1.65}]
+        ::draw::hw metal2 [expr {$yI - 0.55}] [expr {$sgn * ($pc + 1.5 * $ip + 0.6)}] $xd($ia)
+        ::draw::hw metal2 [expr {$yI - 1.65}] [expr {$sgn * ($pc + 0.5 * $ip + 0.6)}] $xd($ib)
+        ::draw::rect metal1 [expr {$xd($ia) - 0.125}] [lindex $dpb 0] [expr {$xd($ia) + 0.125}] [expr {$yI - 0.55}]
+        ::draw::via 1 $xd($ia) [expr {$yI - 0.55}] 0.13 0.16
+        ::draw::rect metal1 [expr {$xd($ib) - 0.125}] [lindex $dpb 0] [expr {$xd($ib) + 0.125}] [expr {$yI - 1.65}]
+        ::draw::via 1 $xd($ib) [expr {$yI - 1.65}] 0.13 0.16
         # tail node: resistor tops, tail drain, the pair's wells
         set xt [expr {$sgn * 4.5}]
-        ::load::rect metal1 [expr {min($xd($ia), $xd($ib)) - 0.125}] [lindex $dpt 0] [expr {max($xd($ia), $xd($ib)) + 0.125}] [lindex $dpt 1]
+        ::draw::rect metal1 [expr {min($xd($ia), $xd($ib)) - 0.125}] [lindex $dpt 0] [expr {max($xd($ia), $xd($ib)) + 0.125}] [lindex $dpt 1]
         set ytp [expr {([lindex $dpt 0] + [lindex $dpt 1]) / 2.0}]
-        ::load::v1 $xd($ia) $ytp
-        ::load::hw metal2 $ytp $xd($ia) $xt
-        ::load::v2 $xt $ytp
-        ::load::hw metal2 [expr {$yI + 3.1}] [expr {$sgn * ($pc + 1.5 * $ip + 1.0)}] $xt 0.4
-        ::load::v2 $xt [expr {$yI + 3.1}]
-        ::load::vw metal3 $xt [expr {$yI + 3.1}] $ytp 0.4
+        ::draw::via 1 $xd($ia) $ytp 0.13 0.16
+        ::draw::hw metal2 $ytp $xd($ia) $xt
+        ::draw::via 2 $xt $ytp 0.25
+        ::draw::hw metal2 [expr {$yI + 3.1}] [expr {$sgn * ($pc + 1.5 * $ip + 1.0)}] $xt 0.4
+        ::draw::via 2 $xt [expr {$yI + 3.1}] 0.25
+        ::draw::vw metal3 $xt [expr {$yI + 3.1}] $ytp 0.4
         ::load::sv t$pair 1 [expr {$yT + 1.2}]
-        ::load::hw metal2 [expr {$yT + 1.2}] [expr {$sgn * 12.0}] $xt
-        ::load::v2 $xt [expr {$yT + 1.2}]
+        ::draw::hw metal2 [expr {$yT + 1.2}] [expr {$sgn * 12.0}] $xt
+        ::draw::via 2 $xt [expr {$yT + 1.2}] 0.25
     }
 
     # ifp, ifn: up the sides to the A gates
     foreach port {ifp ifn} sgn {-1 1} {
         set yt [lindex $ifdrop($port) 1]
-        ::load::vw metal3 [expr {$sgn * $xside}] $yt [expr {$yI - 4.5}] 0.6
-        ::load::v2 [expr {$sgn * $xside}] [expr {$yI - 4.5}]
-        ::load::hw metal2 [expr {$yI - 4.5}] [expr {$sgn * $xside}] [expr {$sgn * ($pc - 1.5 * $ip)}]
+        ::draw::vw metal3 [expr {$sgn * $xside}] $yt [expr {$yI - 4.5}] 0.6
+        ::draw::via 2 [expr {$sgn * $xside}] [expr {$yI - 4.5}] 0.25
+        ::draw::hw metal2 [expr {$yI - 4.5}] [expr {$sgn * $xside}] [expr {$sgn * ($pc - 1.5 * $ip)}]
     }
 
     # vref: B gates, up the centre to the top edge
-    ::load::hw metal2 [expr {$yI + 4.5}] [expr {-$pc - 0.5 * $ip}] [expr {$pc + 0.5 * $ip}]
-    ::load::v2 0 [expr {$yI + 4.5}]
-    ::load::vw metal3 0 [expr {$yI + 4.5}] [expr {$ytop - 0.5}] 1.0
+    ::draw::hw metal2 [expr {$yI + 4.5}] [expr {-$pc - 0.5 * $ip}] [expr {$pc + 0.5 * $ip}]
+    ::draw::via 2 0 [expr {$yI + 4.5}] 0.25
+    ::draw::vw metal3 0 [expr {$yI + 4.5}] [expr {$ytop - 0.5}] 1.0
 
     # vdd: tail and mirror sources and rings, out to both MIM bottom plates and the right edge
-    ::load::hw metal2 [expr {$yT - 1.2}] [expr {-$xmim}] $xright 0.8
+    ::draw::hw metal2 [expr {$yT - 1.2}] [expr {-$xmim}] $xright 0.8
     foreach d {t1 t2 p1 p2} {
         ::load::sv $d 0 [expr {$yT - 1.2}]
         ::load::sv $d 2 [expr {$yT - 1.2}]
@@ -401,48 +342,49 @@ proc ::load::draw {} {
     }
     foreach sgn {-1 1} {
         set xe [expr {$sgn * 38.0}]
-        ::load::rect metal3 [expr {$xe + 0.2 * $sgn}] [expr {$yT - 1.7}] [expr {$xe - 1.6 * $sgn}] [expr {$yT - 0.7}]
-        ::load::v2 [expr {$xe - 1.0 * $sgn}] [expr {$yT - 1.2}]
+        ::draw::rect metal3 [expr {$xe + 0.2 * $sgn}] [expr {$yT - 1.7}] [expr {$xe - 1.6 * $sgn}] [expr {$yT - 0.7}]
+        ::draw::via 2 [expr {$xe - 1.0 * $sgn}] [expr {$yT - 1.2}] 0.25
     }
 
     # vbp: tail gates, out to the top edge
     ::load::gate t1 top [expr {$yT + 4.2}]
     ::load::gate t2 top [expr {$yT + 4.2}]
-    ::load::hw metal2 [expr {$yT + 4.2}] -12.0 15.0
-    ::load::vw metal2 15.0 [expr {$yT + 4.2}] [expr {$ytop - 0.5}] 1.0
+    ::draw::hw metal2 [expr {$yT + 4.2}] -12.0 15.0
+    ::draw::vw metal2 15.0 [expr {$yT + 4.2}] [expr {$ytop - 0.5}] 1.0
 
     # z: N4 drain, P1 drain and gate, P2 gate
     ::load::gate p1 top [expr {$yT + 6.8}]
     ::load::gate p2 top [expr {$yT + 6.8}]
     ::load::sv p1 1 [expr {$yT + 1.2}]
-    ::load::vw metal2 -21.0 [expr {$yT + 1.2}] [expr {$yT + 6.8}]
-    ::load::hw metal2 [expr {$yT + 6.8}] -27.0 10.5
-    ::load::v2 10.5 [expr {$yT + 6.8}]
-    ::load::vw metal3 10.5 [expr {$yN + 2.5}] [expr {$yT + 6.8}] 0.4
+    ::draw::vw metal2 -21.0 [expr {$yT + 1.2}] [expr {$yT + 6.8}]
+    ::draw::hw metal2 [expr {$yT + 6.8}] -27.0 10.5
+    ::draw::via 2 10.5 [expr {$yT + 6.8}] 0.25
+    ::draw::vw metal3 10.5 [expr {$yN + 2.5}] [expr {$yT + 6.8}] 0.4
 
     # vcs_o: N2 drain, P2 drain, MIM top plates
     ::load::sv p2 1 [expr {$yT + 1.2}]
-    ::load::hw metal2 [expr {$yT + 1.2}] -27.0 -31.0
-    ::load::v2 -31.0 [expr {$yT + 1.2}]
-    ::load::vw metal3 -31.0 [expr {$yN + 2.5}] [expr {$ytop - 0.5}] 1.0
+    ::draw::hw metal2 [expr {$yT + 1.2}] -27.0 -31.0
+    ::draw::via 2 -31.0 [expr {$yT + 1.2}] 0.25
+    ::draw::vw metal3 -31.0 [expr {$yN + 2.5}] [expr {$ytop - 0.5}] 1.0
     set ym4 [expr {$ytop - 1.55}]
-    ::load::hw metal4 $ym4 [expr {-$xmim - $mw / 2.0 + 1.0}] [expr {$xmim + $mw / 2.0 - 2.5}] 1.5
+    ::draw::hw metal4 $ym4 [expr {-$xmim - $mw / 2.0 + 1.0}] [expr {$xmim + $mw / 2.0 - 2.5}] 1.5
     foreach sgn {-1 1} {
         set cx [expr {$sgn * $xmim}]
-        ::load::rect metal4 [expr {$cx - $mw / 2.0 + 0.6}] [expr {$yM + $mh / 2.0 - 0.5}] [expr {$cx + $mw / 2.0 - 2.5}] $ym4
+        ::draw::rect metal4 [expr {$cx - $mw / 2.0 + 0.6}] [expr {$yM + $mh / 2.0 - 0.5}] [expr {$cx + $mw / 2.0 - 2.5}] $ym4
     }
-    ::load::v3 -31.0 $ym4
+    ::draw::via 3 -31.0 $ym4 0.3
 
     # pins
-    ::load::pin ifp [lindex $ifdrop(ifp) 0] 0.5 metal2
-    ::load::pin ifn [lindex $ifdrop(ifn) 0] 0.5 metal2
-    ::load::pin vcs_o -31.0 [expr {$ytop - 0.5}] metal3
-    ::load::pin vref 0 [expr {$ytop - 0.5}] metal3
-    ::load::pin vbp 15.0 [expr {$ytop - 0.5}] metal2
-    ::load::pin vdd [expr {$xright - 0.5}] [expr {$yT - 1.2}] metal2
-    ::load::pin vss [expr {$xright - 0.5}] 1.0 metal2
+    ::draw::pin jolmix_load ifp metal2 [lindex $ifdrop(ifp) 0] 0.5
+    ::draw::pin jolmix_load ifn metal2 [lindex $ifdrop(ifn) 0] 0.5
+    ::draw::pin jolmix_load vcs_o metal3 -31.0 [expr {$ytop - 0.5}]
+    ::draw::pin jolmix_load vref metal3 0 [expr {$ytop - 0.5}]
+    ::draw::pin jolmix_load vbp metal2 15.0 [expr {$ytop - 0.5}]
+    ::draw::pin jolmix_load vdd metal2 [expr {$xright - 0.5}] [expr {$yT - 1.2}]
+    ::draw::pin jolmix_load vss metal2 [expr {$xright - 0.5}] 1.0
 
-    foreach {layer xa ya xb yb} $::load::cuts { ::load::rect $layer $xa $ya $xb $yb }
+    ::draw::paint_cuts
+    set ::draw::defer 0
 
     snap $oldsnap
     units $oldunits

@@ -1,5 +1,7 @@
 # switching quad with its pair sources, C_f, LO caps and gate bias
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # sizes
 set sw_w 80          ;# switch total width (um)
 set sw_l 0.15
@@ -16,50 +18,7 @@ set rg_l 30          ;# gate bias resistor segment length (res_high_po 0.35)
 set rg_seg 3         ;# segments in series a gate (odd: the last ends on vlo at the top)
 set s_metal 0.7      ;# share of an sa/sb stripe under metal1, from its via end
 
-namespace eval quad {}
-
-proc quad::u {x} { return [expr {int(round($x * 200.0))}] }
-
-proc quad::rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} { set t $x0; set x0 $x1; set x1 $t }
-    if {$y0 > $y1} { set t $y0; set y0 $y1; set y1 $t }
-    box values [u [expr {$x0 + $::quad::ox}]] [u [expr {$y0 + $::quad::oy}]] \
-        [u [expr {$x1 + $::quad::ox}]] [u [expr {$y1 + $::quad::oy}]]
-    paint $layer
-}
-
-# vias with their metal pads, centred on x y
-proc quad::via1 {x y} {
-    rect metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc quad::via2 {x y} {
-    rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-proc quad::via3 {x y} {
-    rect metal3 [expr {$x-0.26}] [expr {$y-0.26}] [expr {$x+0.26}] [expr {$y+0.26}]
-    rect metal4 [expr {$x-0.26}] [expr {$y-0.26}] [expr {$x+0.26}] [expr {$y+0.26}]
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-}
-
-# generator cell with its bounding box's lower-left at x y; returns the box in um
-proc quad::place {name gen x y args} {
-    box values 0 0 0 0
-    eval magic::gencell sky130::$gen $name $args
-    select cell $name
-    move to [u [expr {$x + $::quad::ox}]] [u [expr {$y + $::quad::oy}]]
-    select cell $name
-    set b [box values]
-    select clear
-    set r {}
-    foreach v $b o [list $::quad::ox $::quad::oy $::quad::ox $::quad::oy] {
-        lappend r [expr {$v / 200.0 - $o}]
-    }
-    return $r
-}
+namespace eval quad { namespace import ::draw::* }
 
 # finger pitch of a pfet from a trial cell: width = nf pitch + 0.65
 proc quad::pitch {l wf nf} {
@@ -106,8 +65,7 @@ proc quad::m1stripe {x y0 y1} {
 }
 
 proc quad::draw {} {
-    variable ox
-    variable oy
+    upvar #0 ::draw::ox ox ::draw::oy oy
     set savesnap [snap]
     set saveunits [lindex [units] 0]
     snap internal
@@ -258,7 +216,7 @@ proc quad::draw {} {
         rect metal1 $sx0 [expr {$bsy-0.115}] $sx1 [expr {$bsy+0.115}]
         rect metal1 $barx0 [expr {$bsy-0.115}] $barx1 [expr {$tsy+0.115}]
         set gx [expr {($barx0+$barx1)/2.0}]
-        via1 $gx $tsy
+        via 1 $gx $tsy 0.16
         # nets of the stripes
         if {$kind eq "ms"} {
             set gnet vcs
@@ -277,11 +235,11 @@ proc quad::draw {} {
             set xs [expr {$s0 + $i*$p}]
             if {$i % 2 == $inner} {
                 m1stripe $xs [expr {$yr - $hw}] [expr {$yr - $hw + $::s_metal * 2.0 * $hw}]
-                via1 $xs $ysv
+                via 1 $xs $ysv 0.16
                 lappend sxl $xs
             } else {
                 m1stripe $xs [expr {$yr + $hw - 1.2}] [expr {$yr + $hw}]
-                via1 $xs $yov
+                via 1 $xs $yov 0.16
                 lappend oxl $xs
             }
         }
@@ -294,10 +252,10 @@ proc quad::draw {} {
             # vdd: strap out to the ring side
             if {$name eq "MSA"} {
                 rect metal2 [expr {-$ringx+0.1}] [expr {$yov-0.16}] [lindex $oxl 0] [expr {$yov+0.16}]
-                via1 [expr {-$ringx+0.3}] $yov
+                via 1 [expr {-$ringx+0.3}] $yov 0.16
             } else {
                 rect metal2 [lindex $oxl end] [expr {$yov-0.16}] [expr {$ringx-0.1}] [expr {$yov+0.16}]
-                via1 [expr {$ringx-0.3}] $yov
+                via 1 [expr {$ringx-0.3}] $yov 0.16
             }
         } else {
             lappend stubs [list $onet $cx $yov]
@@ -313,7 +271,7 @@ proc quad::draw {} {
         select cell $name
         clockwise 270
         if {$flip} { sideways }
-        move to [u [expr {$x0 + $ox}]] [u [expr {$cfb0 + $oy}]]
+        move to [q [expr {$x0 + $ox}]]um [q [expr {$cfb0 + $oy}]]um
         select clear
     }
 
@@ -324,21 +282,21 @@ proc quad::draw {} {
         lassign $s n x
         if {($n eq "sa") == ($x < 0)} {
             rect metal2 [expr {$x-0.15}] $yl [expr {$x+0.15}] $ysv
-            via2 $x $yl
+            via 2 $x $yl
             rect metal3 [expr {$x-0.2}] [expr {$plt-0.2}] [expr {$x+0.2}] $yl
         } else {
             rect metal2 [expr {$x-0.15}] $yu [expr {$x+0.15}] $ysv
-            via2 $x $yu
+            via 2 $x $yu
             lappend far($n) $x
         }
     }
     # sa: upper bus on the right, down to the middle level on metal2, left to C_f A
     set e [lindex [lsort -real $far(sa)] end]
     rect metal3 0.4 [expr {$yu-0.2}] [expr {$e+0.2}] [expr {$yu+0.2}]
-    via2 0.6 $yu
+    via 2 0.6 $yu
     rect metal2 0.45 $ym 0.75 $yu
     rect metal2 [expr {-$xj}] [expr {$ym-0.15}] 0.75 [expr {$ym+0.15}]
-    via2 [expr {-$xj}] $ym
+    via 2 [expr {-$xj}] $ym
     rect metal3 [expr {-$xj-0.2}] [expr {$plt-0.2}] [expr {-$xj+0.2}] $ym
     # sb: upper bus on the left, down to the lower level on metal3, right to C_f B
     set e [lindex [lsort -real $far(sb)] 0]
@@ -351,7 +309,7 @@ proc quad::draw {} {
     foreach {net sgn} {fp -1 fn 1} {
         set sx [expr {$sgn * ($cfg + 1.6)}]
         rect metal4 [expr {$sx-0.5}] 0.2 [expr {$sx+0.5}] [expr {$cfb0 + 0.9}]
-        via3 $sx 0.5
+        via 3 $sx 0.5
         set pins($net) [list $sx 0.5 metal3 [expr {$sx-0.5}] 0 [expr {$sx+0.5}] 1.0]
     }
 
@@ -397,8 +355,8 @@ proc quad::draw {} {
         }
         # tap: bottom terminal down to its gate track
         rect metal1 [expr {$rx-0.125}] $trk($g) [expr {$rx+0.125}] [expr {$ry0+0.5}]
-        via1 $rx $trk($g)
-        via2 $rx $trk($g)
+        via 1 $rx $trk($g) 0.16
+        via 2 $rx $trk($g)
         # neighbours joined in metal1, at the top after the tap, then at the bottom, in turn
         for {set k 0} {$k < $::rg_seg - 1} {incr k} {
             set xa [lindex $xk $k]
@@ -415,7 +373,7 @@ proc quad::draw {} {
     ring psubdiff psubdiffcont [expr {-$rbx}] $rb0 $rbx $rtt {w e n}
     # vlo: a metal2 strap over the top terminals, down to each last segment
     rect metal2 [expr {-$rout - 0.16}] [expr {$rtop - 0.43}] [expr {$rout + 0.16}] [expr {$rtop - 0.11}]
-    foreach x $rlast { via1 $x [expr {$rtop - 0.27}] }
+    foreach x $rlast { via 1 $x [expr {$rtop - 0.27}] 0.16 }
 
     # channel: gate tracks (full row, out to their caps), vcs, ifp/ifn
     set rowl [expr {-$roww/2.0 - 0.3}]
@@ -425,7 +383,7 @@ proc quad::draw {} {
         set a [expr {min($rowl, $strap($g))}]
         set b [expr {max($rowr, $strap($g))}]
         rect metal3 [expr {$a-0.3}] [expr {$y-0.2}] [expr {$b+0.3}] [expr {$y+0.2}]
-        via3 $strap($g) $y
+        via 3 $strap($g) $y
         rect metal4 [expr {$strap($g)-0.26}] $y [expr {$strap($g)+0.26}] [expr {$lb + 0.3}]
     }
     rect metal3 $rowl [expr {$trk(vcs)-0.2}] $halfw [expr {$trk(vcs)+0.2}]
@@ -436,7 +394,7 @@ proc quad::draw {} {
         set xv [expr {$sgn*$ifx}]
         set xsl [lsort -real [concat $ifxs($n) $xv]]
         rect metal3 [expr {[lindex $xsl 0]-0.3}] [expr {$y-0.2}] [expr {[lindex $xsl end]+0.3}] [expr {$y+0.2}]
-        via2 $xv $y
+        via 2 $xv $y
         rect metal2 [expr {$xv-0.2}] $y [expr {$xv+0.2}] $top
         rect metal2 [expr {$xv-0.6}] [expr {$top-1.2}] [expr {$xv+0.6}] $top
         set pins($n) [list $xv [expr {$top-0.6}] metal2 [expr {$xv-0.6}] [expr {$top-1.2}] [expr {$xv+0.6}] $top]
@@ -445,31 +403,31 @@ proc quad::draw {} {
     foreach s $stubs {
         lassign $s n x y0
         rect metal2 [expr {$x-0.16}] $y0 [expr {$x+0.16}] $trk($n)
-        via2 $x $trk($n)
+        via 2 $x $trk($n)
     }
 
     # vdd: ring top side out to the right edge
     rect metal1 [expr {$ringx-0.6}] [expr {$qt-0.6}] $halfw [expr {$qt+0.4}]
-    via1 [expr {$halfw-0.6}] [expr {$qt-0.1}]
+    via 1 [expr {$halfw-0.6}] [expr {$qt-0.1}] 0.16
     set pins(vdd) [list [expr {$halfw-0.6}] [expr {$qt-0.1}] metal2 [expr {$halfw-1.2}] [expr {$qt-0.7}] $halfw [expr {$qt+0.5}]]
 
     # vlo up to the top channel, then to the left edge on metal3
     set vly [expr {$lt + 2.0}]
     rect metal2 -0.8 [expr {$rtop - 0.27}] -0.4 $vly
-    via2 -0.6 $vly
+    via 2 -0.6 $vly
     rect metal3 [expr {-$halfw}] [expr {$vly-0.3}] -0.4 [expr {$vly+0.3}]
     set pins(vlo) [list [expr {-$halfw+0.6}] $vly metal3 [expr {-$halfw}] [expr {$vly-0.6}] [expr {-$halfw+1.2}] [expr {$vly+0.6}]]
     # vss: ring top side up to the top channel, then to the right edge
     rect metal1 0.4 [expr {$rtt - 0.6}] 1.0 [expr {$vly+0.3}]
     rect metal1 0.4 [expr {$vly-0.3}] $halfw [expr {$vly+0.3}]
-    via1 [expr {$halfw-0.6}] $vly
+    via 1 [expr {$halfw-0.6}] $vly 0.16
     set pins(vss) [list [expr {$halfw-0.6}] $vly metal2 [expr {$halfw-1.2}] [expr {$vly-0.6}] $halfw [expr {$vly+0.6}]]
 
     # pins
     foreach n {fp fn lop lon ifp ifn vcs vlo vdd vss} {
         lassign $pins($n) px py layer x0 y0 x1 y1
         rect $layer $x0 $y0 $x1 $y1
-        box values [u [expr {$x0+$ox}]] [u [expr {$y0+$oy}]] [u [expr {$x1+$ox}]] [u [expr {$y1+$oy}]]
+        box [q [expr {$x0+$ox}]]um [q [expr {$y0+$oy}]]um [q [expr {$x1+$ox}]]um [q [expr {$y1+$oy}]]um
         label $n FreeSans 0.5 0 0 0 c $layer
         port make
         set lname [string map {metal m} $layer]
