@@ -9,14 +9,14 @@ CORNER  ?= tt
 # fault runs four corners of a long model
 JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
 
-.PHONY: all sim test unit layout layout-png signoff rtl gmid twotone pairs crossings ramp curves op losweep toggle iip2 iip2sens ctrl flow trim trimrecords hop clean
+.PHONY: all sim test unit layout extracted layout-png signoff rtl gmid twotone pairs crossings ramp curves op losweep toggle iip2 iip2sens ctrl flow trim trimrecords hop clean
 
 all: sim
 
 BENCHES := mix conv flat cmfb startup off wake iso dac_fs hop noise model model_check
 
-sim: layout rtl
-	@mkdir -p build; echo "At $(CORNER), extracted core with the chokes, buffer and bias as schematic (signoff sim, one bench at a time; logs in build/sim-BENCH.log)"; \
+sim: extracted rtl
+	@mkdir -p build; echo "At $(CORNER), the drawn IP extracted (make extracted) with the chokes as their coil model (signoff sim, one bench at a time; logs in build/sim-BENCH.log)"; \
 	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) > build/sim-$$bench.log 2>&1 || { cat build/sim-$$bench.log; exit 1; }; \
@@ -44,7 +44,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn cells, each from its own script into build/layout/CELL.gds (log CELL.log)
-LAYOUT_CELLS := jolmix_core
+LAYOUT_CELLS := jolmix_core jolmix_buf jolmix_bias jolmix_trim jolmix_ip
 
 layout:
 	@mkdir -p build/layout
@@ -54,8 +54,18 @@ layout:
 	  test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "layout: no GDS was written for $$cell"; exit 1; }; \
 	done
 
+# each cell's extraction (signoff extract: Magic, matched against the schematic) with its parallel
+# fingers joined into the schematic's devices and its dummies left out (tools/merge_fingers.py):
+# build/extracted/CELL.merged.spice, the netlists that signoff/jolmix.toml simulates
+extracted: layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell > build/layout/$$cell.extract.log 2>&1 || { cat build/layout/$$cell.extract.log; exit 1; }; \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice ip/*.spice || exit 1; \
+	done
+
 layout-png: layout
-	$(PYTHON_EXE) layout/png_core.py build/layout/jolmix_core.gds doc/jolmix_core_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/jolmix_core.gds doc/jolmix_core_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/jolmix_ip.gds doc/jolmix_ip_layout.png
 
 # the configurations side by side, each into its own log, printed in turn once both have ended
 signoff: rtl
@@ -69,7 +79,7 @@ signoff: rtl
 test:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory layout || status=1; \
+	$(MAKE) --no-print-directory extracted || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending: what is not met yet, each with its reason"; cat signoff/pending; \
 	echo "== wall time of make test: $$(( $$(date +%s) - start )) s"; \
@@ -77,50 +87,50 @@ test:
 
 CROSSINGS := ss_cold,ff_lv_hot,ss_lv_hot_plow,ff_lv_hot_phigh,ff_hot_phigh,ss_cold_plow,ff_cold
 
-twotone: layout
+twotone: extracted
 	$(SIGNOFF) sim $(CONFIG) twotone --corner $(CORNER) --out build/records/twotone-$(CORNER)
 
 pairs:
 	$(SIGNOFF) sim $(CONFIG) pairs --corner tt --schematic --samples 30 --out build/records/pairs
 
-ramp: layout
+ramp: extracted
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/ramp
 
-op: layout
+op: extracted
 	$(SIGNOFF) sim $(CONFIG) op --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/op
 
-curves: layout
+curves: extracted
 	$(SIGNOFF) sim $(CONFIG) flat --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/flat
 
-crossings: layout
+crossings: extracted
 	$(SIGNOFF) sim signoff/records/crossings.toml mix conv cmfb startup --corner $(CROSSINGS) --out build/records/crossings
 
 # lo amplitude a side (V peak): 300 to 900 mVpp differential
 LO_LEVELS := 0.075,0.1,0.125,0.15,0.175,0.2,0.225
 
-losweep: layout
+losweep: extracted
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at alo=$(LO_LEVELS) -j 4 --out build/records/losweep-tt
 	$(SIGNOFF) sim $(CONFIG) conv --corner ff_hot --at vdd=1.71 --at alo=$(LO_LEVELS) -j 4 --out build/records/losweep-ff_lv
 
-toggle: layout
+toggle: extracted
 	$(SIGNOFF) sim $(CONFIG) toggle --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/toggle
 
 # iip2 at every corner on 8 samples, and at tt with two tones of -23 dBm each (-28 dBm at the lower level)
-iip2: layout
+iip2: extracted
 	$(SIGNOFF) sim $(CONFIG) iip2 --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/iip2
 	$(SIGNOFF) sim $(CONFIG) iip2 --corner tt --at atone=31.66m -j 4 --out build/records/iip2-23dbm
 
 iip2sens:
 	$(SIGNOFF) sim $(CONFIG) iip2_sens --corner tt --schematic --out build/records/iip2sens
 
-trim: layout rtl
+trim: extracted rtl
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt -j 2 --out build/records/trim
 
 # the 4.0 GHz code held at LO 3.1 and 5.0 GHz and at 85 C, 30 samples
-trimrecords: layout rtl
+trimrecords: extracted rtl
 	$(SIGNOFF) sim $(CONFIG) trim_records --corner tt --out build/records/trim-records
 
-hop: layout rtl
+hop: extracted rtl
 	$(SIGNOFF) sim $(CONFIG) hop --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/hop
 
 gmid:

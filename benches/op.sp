@@ -8,17 +8,17 @@ set num_threads=1
 op
 let i_vdd_ma = -i(vsup) * 1000
 let v_out = (v(outp) + v(outn)) / 2
-let v_if = (v(xdut.ifp) + v(xdut.ifn)) / 2
+let v_if = (v(xdut.xip.ifp) + v(xdut.xip.ifn)) / 2
 let v_fold = (v(xdut.fp) + v(xdut.fn)) / 2
 let v_rf = (v(rfp) + v(rfn)) / 2
 let v_lo = (v(lop) + v(lon)) / 2
-let v_vref = v(xdut.vref)
-let v_vcm = v(xdut.vcm)
-let v_vlo = v(xdut.vlo)
-let v_vcs = v(xdut.vcs)
-let v_vbp = v(xdut.vbp)
-let v_vbt = v(xdut.vbt)
-let v_vbc = v(xdut.vbc)
+let v_vref = v(xdut.xip.vref)
+let v_vcm = v(xdut.xip.vcm)
+let v_vlo = v(xdut.xip.vlo)
+let v_vcs = v(xdut.xip.vcs)
+let v_vbp = v(xdut.xip.vbp)
+let v_vbt = v(xdut.xip.vbt)
+let v_vbc = v(xdut.xip.vbc)
 echo "i_vdd_ma = $&i_vdd_ma"
 echo "v_out = $&v_out"
 echo "v_if = $&v_if"

@@ -4,12 +4,12 @@
 .include drive.spice
 Vsup vdd 0 {vdd}
 .tran 2p 100n 0 10p
-.save @m.xdut.xcore.xquad.xmsa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xquad.xmsb.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xip.xcore.xquad.xmsa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xip.xcore.xquad.xmsb.msky130_fd_pr__pfet_01v8[id]
 .control
 set num_threads=1
 run
-meas tran ipa avg @m.xdut.xcore.xquad.xmsa.msky130_fd_pr__pfet_01v8[id] from=60n to=100n
-meas tran ipb avg @m.xdut.xcore.xquad.xmsb.msky130_fd_pr__pfet_01v8[id] from=60n to=100n
+meas tran ipa avg @m.xdut.xip.xcore.xquad.xmsa.msky130_fd_pr__pfet_01v8[id] from=60n to=100n
+meas tran ipb avg @m.xdut.xip.xcore.xquad.xmsb.msky130_fd_pr__pfet_01v8[id] from=60n to=100n
 let i_pair_a_ma = abs(ipa) * 1000
 let i_pair_b_ma = abs(ipb) * 1000
 echo "i_pair_a_ma = $&i_pair_a_ma"

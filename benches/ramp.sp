@@ -4,17 +4,18 @@
 .include drive.spice
 Vsup vdd 0 pwl(0 0 100u {vdd})
 .tran 10n 120u 0 20n uic
-.save i(vsup) v(vdd) v(xdut.ifp) v(xdut.ifn) v(xdut.vref) @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
-.meas tran i_leg avg @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] from=118u to=120u
-.meas tran i_leg_ua param='abs(i_leg)*1e6'
+.save i(vsup) v(vdd) v(xdut.xip.ifp) v(xdut.xip.ifn) v(xdut.xip.vref) v(xdut.xip.xbias_sx)
+* the start-up leg's gate: near vss once the core runs, so the leg is off
+.meas tran v_sx avg v(xdut.xip.xbias_sx) from=118u to=120u
+.meas tran v_sx_mv param='v_sx*1e3'
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-let ifp = v(xdut.ifp)
-let ifn = v(xdut.ifn)
-let vref = v(xdut.vref)
+let ifp = v(xdut.xip.ifp)
+let ifn = v(xdut.xip.ifn)
+let vref = v(xdut.xip.vref)
 let supply = v(vdd)
 wrdata ramp.dat i(vsup) ifp ifn vref supply
 .endc

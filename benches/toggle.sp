@@ -7,13 +7,13 @@ Vsup vdd 0 {vdd}
 Ven ens 0 pulse({vdd} 0 0.5u 1n 1n 999n 3u)
 Ren ens en 100
 .tran 2n 30.5u 0 5n
-.save i(vsup) v(xdut.ifp) v(xdut.ifn)
+.save i(vsup) v(xdut.xip.ifp) v(xdut.xip.ifn)
 .control
 set num_threads=1
 run
 * the first on period, from the operating point, against the last, 1.5 us after its wake
 * a measure that finds nothing leaves its vector out, and the let that needs it fails the run
-let cm = (v(xdut.ifp) + v(xdut.ifn)) / 2
+let cm = (v(xdut.xip.ifp) + v(xdut.xip.ifn)) / 2
 meas tran i_first avg i(vsup) from=0 to=0.5u
 meas tran i_last avg i(vsup) from=30u to=30.5u
 meas tran cm_first avg cm from=0 to=0.5u

@@ -6,14 +6,14 @@ Vsup vdd 0 {vdd}
 Ven ens 0 pwl(0 0 500n 0 501n {vdd})
 Ren ens en 100
 .tran 1n 2.5u 0 2n
-.save i(vsup) v(xdut.ifp) v(xdut.ifn) v(xdut.vref)
+.save i(vsup) v(xdut.xip.ifp) v(xdut.xip.ifn) v(xdut.xip.vref)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-let ifp = v(xdut.ifp)
-let ifn = v(xdut.ifn)
-let vref = v(xdut.vref)
+let ifp = v(xdut.xip.ifp)
+let ifn = v(xdut.xip.ifn)
+let vref = v(xdut.xip.vref)
 wrdata wake.dat i(vsup) ifp ifn vref
 .endc

@@ -5,12 +5,12 @@
 * weak inversion at 0.5 uA/um, so dVGS is n*U_T*ln(4)
 XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * four times XMN1
-XMN2 pc ng rs vss sky130_fd_pr__nfet_01v8 L=1 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMN2 pc ng rs vss sky130_fd_pr__nfet_01v8 L=1 W=80 nf=8 ad=11.6 as=23.2 pd=82.32 ps=164.64
 * 5.3 kohm for 10 uA at tt
 XRS rs vss vss sky130_fd_pr__res_high_po W=0.69 L=10.1
 * L=1 halves the mirror's supply sensitivity
-XMP3 pc pc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMP4 ng pc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMP3 pc pc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMP4 ng pc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * start-up
 * minimum size: a few uA until the core conducts
@@ -30,7 +30,13 @@ XMC1 a vref vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 p
 * follower copying V_GS onto R2
 XMC2 pcc a vref vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 85 kohm: the ctat share, 5.8 uA
-XRC2 vref vss vss sky130_fd_pr__res_high_po W=0.69 L=178.7
+* six drawn segments; 28.84 um each keeps the total of one 178.7 um
+XRC2A vref vref_1 vss sky130_fd_pr__res_high_po W=0.69 L=28.84
+XRC2B vref_1 vref_2 vss sky130_fd_pr__res_high_po W=0.69 L=28.84
+XRC2C vref_2 vref_3 vss sky130_fd_pr__res_high_po W=0.69 L=28.84
+XRC2D vref_3 vref_4 vss sky130_fd_pr__res_high_po W=0.69 L=28.84
+XRC2E vref_4 vref_5 vss sky130_fd_pr__res_high_po W=0.69 L=28.84
+XRC2F vref_5 vss vss sky130_fd_pr__res_high_po W=0.69 L=28.84
 * ptat share, 4.0 uA, as XMN1's density
 XMN3 pcc ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.65 nf=1 ad=2.2185 as=2.2185 pd=15.88 ps=15.88
 * 32 fF: keeps the step's overshoot under 10%
@@ -50,7 +56,9 @@ XNT vbt vbt vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 * vbc, a 0.29 V step over vbt's density
 XPC vbc pcc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 29.8 kohm: 0.29 V at every corner
-XRC vbc nc vss sky130_fd_pr__res_high_po W=0.69 L=62
+* two drawn segments; 30.43 um each keeps the total of one 62 um
+XRCA vbc vbc_1 vss sky130_fd_pr__res_high_po W=0.69 L=30.43
+XRCB vbc_1 nc vss sky130_fd_pr__res_high_po W=0.69 L=30.43
 XNC nc nc vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vlo replica
@@ -59,16 +67,18 @@ XLOE sv enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=40 nf=4 ad=5.8 as=8.7 pd=41
 * 15.7 kohm with XLOE's 0.2: the pair sources' V_SD, 0.29 to 0.34 V
 XRLO sv sr vss sky130_fd_pr__res_high_po W=0.69 L=32.34
 * switch length at the switches' density, body at vdd
-XPLO vlo vlo sr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10.67 nf=2 ad=1.5471 as=3.0943 pd=11.25 ps=22.5
+XPLO vlo vlo sr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10.67 nf=2 ad=3.0943 as=3.0943 pd=22.5 ps=22.5
 XNLO vlo vbt vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcm, nearly flat: 0.72 replica, 0.28 supply, plus an injection
 * a switch, not a source: the leg is off while the core is off
-XPCM ct pc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPCM ct pc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * 17 uA at tt: +0.14 V on vcm
 XPCI vcm pcc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
 * 32.4 and 12.6 kohm: the supply's 0.28 share
-XRA ct vcm vss sky130_fd_pr__res_high_po W=0.69 L=67.57
+* two drawn segments; 33.22 um each keeps the total of one 67.57 um
+XRAA ct ct_1 vss sky130_fd_pr__res_high_po W=0.69 L=33.22
+XRAB ct_1 vcm vss sky130_fd_pr__res_high_po W=0.69 L=33.22
 XRB vcm cm vss sky130_fd_pr__res_high_po W=0.69 L=25.6
 * the pair's length near its density
 XNCM cm cm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -99,10 +109,4 @@ XOLO vlo enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1
 * 0.2 pF each: a supply step alone does not start the core
 XCPC pc vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCNG ng vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-
-* estimated wire loads, 100 um of met2
-Cw_vbp vbp vss 20f
-Cw_vbt vbt vss 20f
-Cw_vcs vcs vss 20f
-Cw_enb enb vss 20f
 .ends jolmix_bias

@@ -13,7 +13,31 @@ XMIROUT unit_gate ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.
 
 * unit gate line
 * 47 unit fingers: 0.24 uA a finger at tt, 0.28 mV at the outputs
-XDIODE unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=47 nf=47 ad=6.96 as=6.96 pd=61.92 ps=61.92
+* split as the bits are, so that the layout spreads its fingers over the array
+XDIODE_01 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_02 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_03 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_04 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_05 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_06 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_07 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_08 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_09 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_10 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_11 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_12 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_13 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_14 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_15 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_16 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_17 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_18 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_19 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_20 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_21 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_22 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_23 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XDIODE_24 unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bits, 2^k unit fingers each, two a device
 * W=1 L=8 a finger, 8 um2 at gm/ID 8: 1.7% current sigma a finger
@@ -118,10 +142,6 @@ XS0 bit0 codeb0 mag vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 * W=4: the whole 40 uA of ss_cold with the units' V_SD; 3 fF on each IF node
 XI7P codeb7 code7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI7N codeb7 code7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTOP ifp code7 mag vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XTON ifn codeb7 mag vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* estimated loads: 20 um of met2 to each IF node
-Cw_ifp ifp vss 5f
-Cw_ifn ifn vss 5f
+XTOP ifp code7 mag vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.66 as=1.24 pd=4.66 ps=9.24
+XTON ifn codeb7 mag vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.66 as=1.24 pd=4.66 ps=9.24
 .ends jolmix_trim

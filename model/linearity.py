@@ -168,7 +168,7 @@ def figures(p):
 
 
 def core_block(corner, rf="rfp rfn", lo="lop lon", fold="fp fn"):
-    """The mixer's blocks at the top of a bench, as ip/jolmix.spice wires them."""
+    """The mixer's blocks at the top of a bench, as ip/jolmix_ip.spice wires them."""
     return "\n".join([spice.BIAS, spice.core(rf, lo, fold), spice.BUFFER, spice.SUPPLY])
 
 

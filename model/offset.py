@@ -190,8 +190,10 @@ def sizes():
     if len(loads_p) != len(loads_n) or same_size(loads_p) != same_size(loads_n):
         raise spice.ModelError("the two load sides differ")
     trim = instances(ROOT / "ip" / "jolmix_trim.spice", "jolmix_trim")
-    if "xdiode" not in trim:
-        raise spice.ModelError("ip/jolmix_trim.spice: no unit gate diode XDIODE")
+    diodes = pick(trim, "xdiode")
+    diode_models = {model for _, model, _ in diodes.values()}
+    if len(diode_models) != 1:
+        raise spice.ModelError("ip/jolmix_trim.spice: the unit gate diode's devices differ in model")
     followers = {name: buf[name] for name in buf if buf[name][0][1].lower() in ("ifp", "ifn")}
     sources = {name: buf[name] for name in buf if buf[name][0][1].lower() == "vbp"}
     return {
@@ -200,7 +202,7 @@ def sizes():
         "load_segments": len(loads_p),
         "follower": same_size(followers),
         "source": same_size(sources),
-        "trim_diode": (trim["xdiode"][1], trim["xdiode"][2]["nf"]),
+        "trim_diode": (diode_models.pop(), sum(params["nf"] for _, _, params in diodes.values()), sorted(diodes)),
     }
 
 
@@ -226,18 +228,36 @@ def device(instance, name, model):
     return f"@m.{instance}.{name}.m{model}"
 
 
+def copies():
+    """The buffer's and the trim DAC's schematics as copies on the mixer's own nodes, for the device
+    probes: an extracted cell numbers its devices anew, and probes reach only the schematic's names.
+    The copies take the mixer's inputs, vbp and vcs through unit-gain sources, so each device sits
+    at its operating point in the mixer; they load nothing of it."""
+    text = []
+    for cell in ("jolmix_buf", "jolmix_trim"):
+        for line in (ROOT / "ip" / f"{cell}.spice").read_text().split("\n"):
+            if not line.lower().startswith(".include"):
+                text.append(re.sub(rf"\b{cell}\b", f"{cell}_copy", line))
+    return "\n".join(text + [
+        "Ecopy_ifp copy_ifp 0 ifp 0 1", "Ecopy_ifn copy_ifn 0 ifn 0 1",
+        "Ecopy_vbp copy_vbp 0 vbp 0 1", "Ecopy_vcs copy_vcs 0 vcs 0 1",
+        "xbufcopy copy_ifp copy_ifn copy_outp copy_outn copy_vbp 0 vdd 0 jolmix_buf_copy",
+        "xtrimcopy copy_ifp copy_ifn 0 0 0 0 0 0 0 0 vdd 0 copy_vcs jolmix_trim_copy"]) + "\n"
+
+
 def operating_deck(corner, size, f_lo=4e9, a_lo=0.15, stop=40e-9):
     """LO-on run of the whole mixer, no RF: the buffer's small-signal values (.op), then the gates' LO."""
     ga1, ga2 = (corner.inner("xcore", "xquad", net) for net in ("ga1", "ga2"))
     follower, source = size["follower"][0], size["source"][0]
     probes = "\n".join(
-        f"let {key} = {device('xbuf', name, model)}[{param}]\necho \"{key} = $&{key}\""
+        f"let {key} = {device('xbufcopy', name, model)}[{param}]\necho \"{key} = $&{key}\""
         for key, name, model, param in (
             ("gm_f", "xfp", follower, "gm"), ("gds_f", "xfp", follower, "gds"),
             ("gm_s", "xsp", source, "gm"), ("gds_s", "xsp", source, "gds"), ("id_f", "xfp", follower, "id")))
-    diode = size["trim_diode"][0]
-    probes += f"\nlet id_trim = {device('xtrim', 'xdiode', diode)}[id]\necho \"id_trim = $&id_trim\""
-    body = f"""{TOP}{drive(4e9, 0, f_lo, a_lo)}
+    diode, _, names = size["trim_diode"]
+    probes += "\nlet id_trim = " + " + ".join(f"{device('xtrimcopy', name, diode)}[id]" for name in names)
+    probes += "\necho \"id_trim = $&id_trim\""
+    body = f"""{TOP}{copies()}{drive(4e9, 0, f_lo, a_lo)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -301,7 +321,7 @@ def terms(params):
 def trim_terms(params, r_if):
     """The trim's LSB at the outputs and the residual sigma after a noiseless search (mV), from the
     unit gate diode's current a finger (a unit is one finger) and the IF node's resistance with the LO on."""
-    _, fingers = params["size"]["trim_diode"]
+    fingers = params["size"]["trim_diode"][1]
     i_unit = abs(params["id_trim"]) / fingers
     a_buf = follower_gain(params["gm_f"], params["gds_f"], params["gds_s"])
     lsb = trim_lsb(i_unit, r_if, a_buf)

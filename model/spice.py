@@ -67,8 +67,8 @@ class Corner:
         return f"{instance}.{block}_{net}" if self.extracted else f"{instance}.{block}.{net}"
 
     def blocks(self):
-        """The top and, unless the netlist holds it, the core, without their .include lines."""
-        names = ["jolmix.spice"] if "jolmix_core" in self.defined else ["jolmix_core.spice", "jolmix.spice"]
+        """The levels above the leaf blocks that the netlist does not hold, without their .include lines."""
+        names = [f"{cell}.spice" for cell in ("jolmix_core", "jolmix_ip") if cell not in self.defined] + ["jolmix.spice"]
         return "\n".join(line for name in names for line in (ROOT / "ip" / name).read_text().split("\n")
                          if not line.lower().startswith(".include"))
 

@@ -61,7 +61,10 @@ def test_sizes_come_from_the_ip_files():
     assert size["load"] == ("sky130_fd_pr__res_high_po", 5.73, 30.3)
     assert size["load_segments"] == 4
     assert size["follower"] == ("sky130_fd_pr__pfet_01v8_lvt", 225, 0.35)
-    assert size["source"] == ("sky130_fd_pr__pfet_01v8", 250, 0.5)
+    assert size["source"] == ("sky130_fd_pr__pfet_01v8", 280, 0.5)
+    # the unit gate diode: 47 fingers over 24 devices spread through the DAC's array
+    model, fingers, names = size["trim_diode"]
+    assert model == "sky130_fd_pr__pfet_01v8" and fingers == 47 and len(names) == 24
 
 
 def test_instances_reads_continuations(tmp_path):

@@ -20,6 +20,11 @@ def fingers(count, width=1.0):
 
 
 MIN = f"L=0.15 W=0.42 nf=1 {fingers(1, 0.42)}"
+# the kit's generator spaces two fingers of L=0.15 at 0.48 um: the inner stripe 0.33 wide, the outer 0.31
+SIGN_JUNCTIONS = "ad=0.66 as=1.24 pd=4.66 ps=9.24"
+DIODE = "\n".join(
+    [f"XDIODE_{k:02d} unit_gate unit_gate vdd vdd {PFET} L=8 W=2 nf=2 {fingers(2)}" for k in range(1, 24)]
+    + [f"XDIODE_24 unit_gate unit_gate vdd vdd {PFET} L=8 W=1 nf=1 {fingers(1)}"])
 WIDE = f"L=0.15 W=1 nf=1 {fingers(1)}"
 
 HEAD = f"""* jolmix_trim
@@ -37,7 +42,8 @@ XMIROUT unit_gate ref vss vss {NFET} L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10
 
 * unit gate line
 * 47 unit fingers: 0.24 uA a finger at tt, 0.28 mV at the outputs
-XDIODE unit_gate unit_gate vdd vdd {PFET} L=8 W=47 nf=47 {fingers(47)}
+* split as the bits are, so that the layout spreads its fingers over the array
+{DIODE}
 
 * bits, 2^k unit fingers each, two a device
 * W=1 L=8 a finger, 8 um2 at gm/ID 8: 1.7% current sigma a finger
@@ -53,12 +59,8 @@ SIGN = f"""
 * W=4: the whole 40 uA of ss_cold with the units' V_SD; 3 fF on each IF node
 XI7P codeb7 code7 vdd vdd {PFET} {MIN}
 XI7N codeb7 code7 vss vss {NFET} {MIN}
-XTOP ifp code7 mag vdd {PFET} L=0.15 W=4 nf=2 {fingers(2, 2.0)}
-XTON ifn codeb7 mag vdd {PFET} L=0.15 W=4 nf=2 {fingers(2, 2.0)}
-
-* estimated loads: 20 um of met2 to each IF node
-Cw_ifp ifp vss 5f
-Cw_ifn ifn vss 5f
+XTOP ifp code7 mag vdd {PFET} L=0.15 W=4 nf=2 {SIGN_JUNCTIONS}
+XTON ifn codeb7 mag vdd {PFET} L=0.15 W=4 nf=2 {SIGN_JUNCTIONS}
 .ends jolmix_trim
 """
 

@@ -27,4 +27,6 @@ while not it.at_end():
     view.set_layer_properties(it, p)
     it.next()
 view.zoom_fit()
-view.save_image(png, 800, 1390)
+# 800 pixels wide, the height as the drawn cell's
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, 800, round(800 * box.height() / box.width()))
