@@ -7,13 +7,13 @@ From each fold node a MIM cap takes the RF current into one pair of a PMOS LO sw
 each pair has its own small PMOS current source, so the switch current (0.27 mA a pair at tt) is
 set apart from the transconductor's 2 mA. Resistive IF loads with a differential-difference
 common-mode feedback trim those sources, lvt source followers drive the baseband's 1 pF inputs,
-and a temperature-flat bias with start-up feeds every block. The core (transconductor, quad and
-IF load with its CMFB) is drawn and signed off as an extracted layout. The chokes are lumped coil
-models outside it, and the buffer and bias are schematic. A sign-magnitude current DAC at the IF
-nodes trims the IF DC offset, and a small logic block (jolmix_ctrl, through the OpenROAD flow on
+and a temperature-flat bias with start-up feeds every block. A sign-magnitude current DAC at the
+IF nodes trims the IF DC offset, and a small logic block (jolmix_ctrl, through the OpenROAD flow on
 sky130_fd_sc_hd) holds a code for each band, finds it from the sign of the outputs, and switches
-it with the band in no clock edge. The DAC is schematic; the logic is a separate macro with its own
-supply.
+it with the band in no clock edge. The IP's top cell jolmix_ip (core, trim DAC, buffer and bias
+with the wiring between them) is drawn and signed off as an extracted layout; the chokes are
+lumped coil models outside it, on its pins fp and fn, and the logic is a separate macro with its
+own supply.
 
 ```
   vdd ──┬──────────────┬──────────────────────┬───────────────────────────┐
@@ -37,18 +37,23 @@ supply.
 
 ## Pins
 
-The subcircuit is `jolmix rfp rfn lop lon outp outn en code0 code1 code2 code3 code4 code5 code6
-code7 vdd vss` (ip/jolmix.spice). DC levels come from `make op` (the op bench, 2026-12-25, extracted
-core, LO and RF sources at 0 V, code zero). The logic's pins are in the section Offset trim.
+The drawn IP is `jolmix_ip rfp rfn lop lon fp fn outp outn en code0 code1 code2 code3 code4 code5
+code6 code7 vdd vss` (ip/jolmix_ip.spice, layout/jolmix_ip.tcl; where each pin lies is in the
+section Layout). fp and fn are the fold nodes: each takes a 10 nH choke to vdd outside the IP
+(1.0 mA DC each; the benches model the coil as 10 nH in series with 31.4 ohm). The mixer as the
+specification and the benches see it is `jolmix rfp rfn lop lon outp outn en code0 code1 code2
+code3 code4 code5 code6 code7 vdd vss` (ip/jolmix.spice): jolmix_ip with its two chokes. DC
+levels come from `make op` (the op bench, 2026-12-25, the drawn IP, LO and RF sources at 0 V, code
+zero). The logic's pins are in the section Offset trim.
 
 | Pin | Type | DC level | Function |
 |---|---|---|---|
 | rfp, rfn | analog in | none: each pin sees only a 2.07 pF MIM cap to a gate | RF input from a 100 ohm differential source |
 | lop, lon | analog in | none: each pin sees two 2.07 pF MIM caps to switch gates | LO input, 600 mVpp differential from 50 ohm a side |
-| outp, outn | analog out | 0.93 V at tt; 1.13 V at ss_cold, 0.91 V at ss_hot, 0.73 V at ff_hot; with en low, vss (under 0.1 mV at every corner, off bench) | IF output, differential, into 1 pF each; with en low each is pulled to vss by a minimum NMOS |
+| outp, outn | analog out | 0.93 V at tt; 1.12 V at ss_cold, 0.91 V at ss_hot, 0.73 V at ff_hot; with en low, vss (under 0.1 mV at every corner, off bench) | IF output, differential, into 1 pF each; with en low each is pulled to vss by a minimum NMOS |
 | en | digital in, CMOS at vdd | high (vdd) = on, low (vss) = off | power-down; gates only, no DC path: 5.5 to 6.6 fF of switched charge over the corners (6.0 fF at tt, off bench); tie to vdd to keep the mixer on |
 | code0 to code6, code7 | digital in, CMOS at vdd | the trim code: magnitude LSB first, then the sign | from the logic's code[7:0]; each pin drives two minimum gates; tie to vss for code zero |
-| vdd | supply | 1.71 to 1.89 V | 3.91 mA at tt with the LO off and code zero; with en low 0.039 uA at tt, 0.172 uA at ff_hot (off bench); with the logic's leakage on vddd, the IP draws 2.11 uA at most |
+| vdd | supply | 1.71 to 1.89 V | 3.90 mA at tt with the LO off and code zero; with en low 0.046 uA at tt, 0.179 uA at ff_hot (off bench); with the logic's leakage on vddd, the IP draws 2.12 uA at most |
 | vss | ground | 0 V | substrate and every return |
 
 Inner nodes at tt (ss_cold, ss_hot, ff_hot): fold nodes 1.77 V (1.68, 1.68, 1.85), IF nodes
@@ -74,89 +79,97 @@ models. Passives are the res and cap corners.
 ## Electrical characteristics
 
 Unless a row names a recorded run, every figure comes from `signoff run signoff/jolmix.toml` of
-2026-12-25 in .ci/run on a clean clone (the run that `make test` makes), on the extracted core:
-jolmix_core drawn by layout/jolmix_core.tcl with its capacitance extracted, the chokes, buffer,
-bias and trim DAC as schematic. signoff's own table calls such a run "on the schematic" because
-those blocks are. Model figures come from the model bench in the same run, logic figures from the
+2026-12-25 in the work tree (the run that `make test` makes), on the drawn IP: jolmix_ip drawn by
+layout/jolmix_ip.tcl with every block and the wiring between them, its capacitance extracted and
+its parallel fingers joined into the schematic's devices (`make extracted`), with the chokes as
+the coil's lumped model outside it. signoff's own table calls such a run "on the schematic"
+because the chokes are. "extracted core" marks a recorded run made with the core alone drawn. Model figures come from the model bench in the same run, logic figures from the
 ctrl and ctrl_flow benches. The trim code is zero in every row but the trim's own. RF and LO come from 50 ohm sources (LO 600
 mVpp differential, RF 5 mV peak differential), each output drives 1 pF, and gain is the
 differential IF at the outputs over the differential RF at the pins.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | RF 4.000 GHz, IF 10 MHz (mix) | >= 5 dB at tt | 11.24 | 13.33 | 11.34 | 8.59 | extracted |
-| Conversion gain | RF 5.000 GHz, IF 10 MHz (conv) | >= 5 dB | 9.90 | 12.00 | 9.60 | 7.26 | extracted |
-| Conversion gain, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lv) | >= 5 dB | | | | 6.87 | extracted |
-| Conversion gain, LO 500 mVpp, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lo500) | >= 5 dB | | | | 5.46 | extracted |
-| Conversion gain, LO 500 mVpp | RF 5.000 GHz, IF 10 MHz (`signoff sim` conv at alo=0.125; ss_cold from `make crossings`; before the trim DAC) | - | 8.69 | 10.98 | 8.47 | 5.84 (5.46 at 1.71 V) | extracted (dB) |
-| Gain change with the LO level | 500 and 800 mVpp against 600 mVpp, RF 5 GHz (`make losweep`, before the trim DAC) | - | -1.20, +1.51 | | | -1.41, +1.88 at 1.71 V | extracted (dB) |
-| Gain variation | RF 3.1 to 5.0 GHz, IF 10 MHz (flat) | <= 2 dB at tt | 1.35 | 1.33 | 1.74 | 1.34 | extracted; ss_cold, ss_hot, ff_hot from `make curves`, before the trim DAC |
-| Gain at IF 264 MHz less gain at IF 10 MHz | RF 5.000 GHz, LO 4.736 and 4.990 GHz (conv) | <= 3 dB | 0.60 | 1.04 | 1.51 | 0.26 | extracted |
-| IIP3 | tones 4.000 and 4.010 GHz, LO 3.950 GHz, available power of the 100 ohm source | >= -10 dBm | -7.30 | -6.96 | -6.33 | -7.58 | model |
-| IIP3, two-tone | the same, -35 and -30 dBm a tone (`make twotone`, before the trim DAC) | - | -7.21 | -6.88 | not run | -7.42 | extracted |
-| Input 1 dB compression | RF 4 GHz, from the model's cubic | - | -16.8 | -16.5 | -15.5 | -16.8 | model (dBm) |
-| Model against transistors | gain at RF 4.000 GHz, abs(model - transistor) (model_check) | <= 0.5 dB | 0.071 | 0.074 | 0.044 | 0.065 | model and extracted |
-| IF bandwidth | -3 dB from IF 10 MHz, RF 4 GHz | - | 409 | 373 | 326 | 452 | model (MHz) |
-| Offset sigma | LO 4.0 GHz, no RF, 30 mismatch samples, code zero (offset) | <= 5 mV at tt | 3.96 (3.74 on a second draw) | | | | extracted |
-| Offset sigma | LO 3.1 and 5.0 GHz (own rows offset_lo31, offset_lo50) | <= 5 mV at tt | 4.51, 4.26 (4.29, 4.04 on a second draw) | | | | extracted |
-| Offset sigma | from sizes and the kit's mismatch coefficients | - | 3.99 | 4.33 | 3.87 | 3.65 | model (mV) |
-| Offset after the trim search | LO 3.1 / 4.0 / 5.0 GHz, 30 samples, noiseless comparator, N = 1 (trim, rows trim_sigma_*, trim_worst_*) | sigma <= 0.5 mV, every sample within 1 mV | sigma 0.15 / 0.17 / 0.16, worst 0.29 / 0.26 / 0.28 | | | | extracted, RTL in the loop (mV) |
+| Conversion gain | RF 4.000 GHz, IF 10 MHz (mix) | >= 5 dB at tt | 11.17 | 13.27 | 11.26 | 8.51 | extracted |
+| Conversion gain | RF 5.000 GHz, IF 10 MHz (conv) | >= 5 dB | 9.80 | 11.92 | 9.51 | 7.15 | extracted |
+| Conversion gain, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lv) | >= 5 dB | | | | 6.76 | extracted |
+| Conversion gain, LO 500 mVpp, ff_hot at 1.71 V | RF 5.000 GHz, IF 10 MHz (own row gain_5g_lo500) | >= 5 dB | | | | 5.35 | extracted |
+| Conversion gain, LO 500 mVpp | RF 5.000 GHz, IF 10 MHz (`signoff sim` conv at alo=0.125; ss_cold from `make crossings`; core alone drawn, before the trim DAC) | - | 8.69 | 10.98 | 8.47 | 5.84 (5.46 at 1.71 V) | extracted core (dB) |
+| Gain change with the LO level | 500 and 800 mVpp against 600 mVpp, RF 5 GHz (`make losweep`, core alone drawn, before the trim DAC) | - | -1.20, +1.51 | | | -1.41, +1.88 at 1.71 V | extracted core (dB) |
+| Gain variation | RF 3.1 to 5.0 GHz, IF 10 MHz (flat) | <= 2 dB at tt | 1.37 | 1.33 | 1.74 | 1.34 | extracted; ss_cold, ss_hot, ff_hot from `make curves` with the core alone drawn, before the trim DAC |
+| Gain at IF 264 MHz less gain at IF 10 MHz | RF 5.000 GHz, LO 4.736 and 4.990 GHz (conv) | <= 3 dB | 0.92 | 1.44 | 2.04 | 0.50 | extracted |
+| IIP3 | tones 4.000 and 4.010 GHz, LO 3.950 GHz, available power of the 100 ohm source | >= -10 dBm | -7.27 | -6.94 | -6.15 | -7.49 | model |
+| IIP3, two-tone | the same, -35 and -30 dBm a tone (`make twotone`, core alone drawn, before the trim DAC) | - | -7.21 | -6.88 | not run | -7.42 | extracted core |
+| Input 1 dB compression | RF 4 GHz, from the model's cubic | - | -16.8 | -16.5 | -15.5 | -16.9 | model (dBm) |
+| Model against transistors | gain at RF 4.000 GHz, abs(model - transistor) (model_check) | <= 0.5 dB | 0.070 | 0.074 | 0.042 | 0.064 | model and extracted |
+| IF bandwidth | -3 dB from IF 10 MHz, RF 4 GHz | - | 386 | 352 | 309 | 427 | model (MHz) |
+| Offset sigma | LO 4.0 GHz, no RF, 30 mismatch samples, code zero (offset) | <= 5 mV at tt | 4.12 (2.96 on a second draw) | | | | extracted |
+| Offset sigma | LO 3.1 and 5.0 GHz (own rows offset_lo31, offset_lo50) | <= 5 mV at tt | 4.64, 4.41 (3.41, 3.21 on a second draw) | | | | extracted |
+| Offset sigma | from sizes and the kit's mismatch coefficients | - | 3.99 | 4.33 | 3.87 | 3.66 | model (mV) |
+| Offset after the trim search | LO 3.1 / 4.0 / 5.0 GHz, 30 samples, noiseless comparator, N = 1 (trim, rows trim_sigma_*, trim_worst_*) | sigma <= 0.5 mV, every sample within 1 mV | sigma 0.14 / 0.13 / 0.21, worst 0.49 / 0.25 / 0.66 | | | | extracted, RTL in the loop (mV) |
 | Offset after the trim search, sigma | LSB / sqrt(3) | - | 0.17 | 0.19 | 0.17 | 0.14 | model (mV) |
-| CMFB phase margin | loop broken between vcs_o and vcs (cmfb) | >= 50 deg | 86.2 | 86.2 | 86.5 | 86.6 | extracted |
-| CMFB phase margin, fast and cold | ff, 1.89 V, -20 C (cmfb_pm_fc) | >= 50 deg | | | | 85.7 | extracted |
+| CMFB phase margin | loop broken between vcs_o and vcs (cmfb) | >= 50 deg | 86.2 | 86.3 | 86.6 | 86.7 | extracted |
+| CMFB phase margin, fast and cold | ff, 1.89 V, -20 C (cmfb_pm_fc) | >= 50 deg | | | | 85.8 | extracted |
 | CMFB unity gain | | - | 6.1 | 5.7 | 4.6 | 5.8 (8.1 at -20 C) | extracted (MHz) |
 | IF common mode less vref | operating point (own row cmfb_cm) | within 20 mV | -0.3 | -2.2 | 0.0 | 2.1 | extracted (mV) |
-| Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.363 | 0.471 | 0.450 | 0.367 | extracted |
-| Start-up on a 100 us ramp | supply current and IF common mode settled, from the ramp's start (`make ramp`, before the trim DAC) | - | 90.7 | 91.5 | 91.7 | 90.3 | extracted (us) |
-| Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off, own row off_current) | <= 1 uA | 0.039 | 0.037 | 0.042 | 0.172 | extracted (uA) |
-| Start-up from en | en rises from a settled off state, counted from its edge, the startup bench's test (wake, own row wake) | <= 1 us | 0.373 | 0.463 | 0.463 | 0.384 | extracted |
-| Return after ten en cycles | IF common mode and supply current against the first operating point (`make toggle`, before the trim DAC) | - | -0.06 mV, 0.002% | 0.03 mV, -0.001% | -0.13 mV, 0.005% | -0.03 mV, 0.001% | extracted |
-| Supply power | LO on, mean over 200 to 300 ns, code zero (mix) | <= 12 mW at tt | 7.03 | 6.10 | 5.86 | 8.33 | extracted |
-| DSB noise figure | IF 10 MHz, estimate from .noise, the trim DAC at full code (noise) | <= 12 dB, stretch | 9.97 | 9.01 | 11.45 | 11.22 | model |
-| LO-to-RF isolation | LO 5 GHz, differential (iso) | >= 40 dB, stretch | 101.2 | 101.7 | 99.9 | 100.8 | extracted |
-| Trim DAC full scale | the smaller of codes +127 and -127 against code 0, LO on (dac_fs, row trim_fs) | >= 26 mV | 34.97 | 39.89 | 35.73 | 29.19 | extracted (mV) |
-| Trim DAC LSB | codes +127 to -127 over 254, LO on (row trim_lsb) | <= 0.35 mV | 0.275 | 0.314 | 0.281 | 0.230 | extracted (mV) |
-| Trim DAC LSB | I_unit R_IF A_buf | - | 0.287 | 0.332 | 0.295 | 0.237 | model (mV) |
-| Trim DAC DNL | largest over every code, LO at rest, 30 samples (dac, rows trim_dnl, trim_monotonic) | <= 1 LSB, monotonic | 0.46 (smallest step 0.54) | | | | extracted (LSB) |
-| Band hop | band 0 at +127 to band 1 at -127, band's edge to the IF DC within 1 mV, logic delay 2 ns (hop) | <= 9.5 ns | 4.82 | 5.11 | 5.45 | 4.54 | extracted, RTL in the loop |
-| Trim after en rises | code +127, the DAC's output within 1 mV of its final value, counted from en's edge (a wake run with the DAC's first cut of 127 one-finger devices, whose gate line carries the same 127 fingers) | - | 0.87 | | | | extracted (us) |
-| IIP2 | tones 4.000 and 4.020 GHz at -30 dBm each, LO 3.940 GHz, IM2 at 20 MHz, 8 samples (iip2, stretch row) | >= +30 dBm at 3 sigma, stretch | +22.6 at 3 sigma; samples +25.7 to +44.1 | | | | extracted (dBm) |
-| IM2 slope | -35 against -30 dBm a tone, every sample | - | 1.89 to 2.07 | | | | extracted |
+| Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.368 | 0.522 | 0.457 | 0.365 | extracted |
+| Start-up on a 100 us ramp | supply current and IF common mode settled, from the ramp's start (`make ramp`, core alone drawn, before the trim DAC) | - | 90.7 | 91.5 | 91.7 | 90.3 | extracted core (us) |
+| Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off, own row off_current) | <= 1 uA | 0.046 | 0.044 | 0.051 | 0.179 | extracted (uA) |
+| Start-up from en | en rises from a settled off state, counted from its edge, the startup bench's test (wake, own row wake) | <= 1 us | 0.404 | 0.569 | 0.501 | 0.401 | extracted |
+| Return after ten en cycles | IF common mode and supply current against the first operating point (`make toggle`, core alone drawn, before the trim DAC) | - | -0.06 mV, 0.002% | 0.03 mV, -0.001% | -0.13 mV, 0.005% | -0.03 mV, 0.001% | extracted core |
+| Supply power | LO on, mean over 200 to 300 ns, code zero (mix) | <= 12 mW at tt | 7.01 | 6.09 | 5.88 | 8.30 | extracted |
+| DSB noise figure | IF 10 MHz, estimate from .noise, the trim DAC at full code (noise) | <= 12 dB, stretch | 9.99 | 9.02 | 11.46 | 11.27 | model |
+| LO-to-RF isolation | LO 5 GHz, differential (iso) | >= 40 dB, stretch | 101.3 | 101.8 | 100.1 | 101.0 | extracted |
+| Trim DAC full scale | the smaller of codes +127 and -127 against code 0, LO on (dac_fs, row trim_fs) | >= 26 mV | 34.90 | 40.05 | 35.84 | 29.01 | extracted (mV) |
+| Trim DAC LSB | codes +127 to -127 over 254, LO on (row trim_lsb) | <= 0.35 mV | 0.275 | 0.315 | 0.282 | 0.228 | extracted (mV) |
+| Trim DAC LSB | I_unit R_IF A_buf | - | 0.286 | 0.330 | 0.294 | 0.237 | model (mV) |
+| Trim DAC DNL | largest over every code, LO at rest, 30 samples (dac, rows trim_dnl, trim_monotonic) | <= 1 LSB, monotonic | 0.41 (smallest step 0.63) | | | | extracted (LSB) |
+| Band hop | band 0 at +127 to band 1 at -127, band's edge to the IF DC within 1 mV, logic delay 2 ns (hop) | <= 9.5 ns | 5.65 | 6.23 | 6.62 | 5.22 | extracted, RTL in the loop |
+| Trim after en rises | code +127, the DAC's output within 1 mV of its final value, counted from en's edge (a wake run with the DAC's first cut of 127 one-finger devices, whose gate line carries the same 127 fingers; core alone drawn) | - | 0.87 | | | | extracted core (us) |
+| IIP2 | tones 4.000 and 4.020 GHz at -30 dBm each, LO 3.940 GHz, IM2 at 20 MHz, 8 samples (iip2, stretch row) | >= +30 dBm at 3 sigma, stretch | +24.3 at 3 sigma; samples +29.8 to +48.3 | | | | extracted (dBm) |
+| IM2 slope | -35 against -30 dBm a tone, every sample | - | 1.89 to 2.06 | | | | extracted |
 | Logic: searches within one LSB | 1000 seeded cases, offsets of 5 mV sigma, 0.6 mV rms of noise at dc_sign, N = 255 (ctrl) | >= 99% | 100% (99.6% at LSB 0.2 mV, 100% at 0.35 mV) | | | | logic |
 | Logic: timing | setup at 100 MHz (ss_n40C_1v60), hold (ff_100C_1v95), band to code (ss_n40C_1v60) (ctrl_flow) | >= 0 ns, >= 0 ns, <= 2 ns | +0.218, +0.183, 1.782 | | | | logic, routed |
 | Logic: leakage | power report with ff_100C_1v95 (ctrl_flow) | <= 2 uA | 1.937 | | | | logic, routed |
 | Logic: cells, DRC and antenna violations | 513 cells (39 latches, 62 flops), 120 x 120 um die | 0 violations | 0, 0 | | | | logic, routed |
-| IP off current | transistors with en low (off) plus the logic's leakage | within 2.5 uA | 2.11 at ff_hot | | | | extracted and logic (uA) |
-| I_pair source V_SD | LO on (own row src_headroom) | >= 0.2 V | 0.377 | 0.328 | 0.378 | 0.455 | extracted |
-| Tail's common source | LO on (own row tail_headroom) | >= 0.3 V | 0.408 | 0.361 | 0.377 | 0.469 | extracted |
+| IP off current | transistors with en low (off) plus the logic's leakage | within 2.5 uA | 2.12 at ff_hot | | | | extracted and logic (uA) |
+| I_pair source V_SD | LO on (own row src_headroom) | >= 0.2 V | 0.376 | 0.328 | 0.379 | 0.454 | extracted |
+| Tail's common source | LO on (own row tail_headroom) | >= 0.3 V | 0.408 | 0.363 | 0.378 | 0.468 | extracted |
 
 Every row holds at every corner it names, except the stretch row IIP2: at 3 sigma it reads
-+22.6 dBm against the +30 dBm aimed at, set by the switches' threshold mismatch (doc/design-notes.md,
++24.3 dBm against the +30 dBm aimed at, set by the switches' threshold mismatch (doc/design-notes.md,
 IIP2), and stands on signoff/pending. The LO level moves the gain at tt by more than the 1 dB that
-was aimed at, and the offset rows at LO 3.1 and 5.0 GHz read over the 4 mV kept before the
-power-down step (their limit is 5 mV); both stand on signoff/pending with their attempts
-(doc/design-notes.md, Margin at low LO drive). With the trim DAC at code zero the offset rows read
-as before it, sample by sample within 0.7 uV: the DAC is the last instance of the top, so every
-other device keeps its mismatch draw. The two-tone run was not made at ss_hot. The crossings, the
-ramp and the ten en cycles in doc/records.md were run before the trim DAC was added.
+was aimed at, and the offset rows read over the 4 mV kept before the power-down step (their limit
+is 5 mV); both stand on signoff/pending with their attempts (doc/design-notes.md, Margin at low LO
+drive). The extracted IP numbers its devices anew, so the offset rows draw new samples against
+the step before (3.96, 4.51 and 4.26 mV then). The two-tone run was not made at ss_hot. The
+crossings, the ramp, the ten en cycles, the LO sweep and the two-tone runs in doc/records.md were
+run with the core alone drawn, before the trim DAC was added, and say so.
 
-The drawn core's own configuration, signoff/jolmix_core.toml, ends SIGNOFF PASS: zero DRC errors
-in KLayout and Magic, LVS matched, and core_cmfb_pm 86.2 to 86.6 deg at tt, ss_cold and ff_hot.
-The planted faults are caught: the start-up leg cut fails the startup row at every corner, the
-loads drawn at twice their length put the model's IIP3 at -11.4 to -12.3 dBm, the pair sources'
-gate line vcs left without its off switch puts the off current at 395 to 566 uA, a switch's drain
-strapped to the wrong IF node fails LVS, the DAC's sign switches swapped put code +127 at
--35.0 mV (trim_sign), and a search that keeps each bit without reading dc_sign leaves no search
-of the ctrl bench within one LSB.
+Each drawn cell's own configuration ends SIGNOFF PASS, with zero DRC errors in KLayout and Magic,
+LVS matched, and its row on the cell alone and extracted: jolmix_ip (the IP's gain at RF 4 GHz on
+Magic's netlist finger by finger, 11.22, 13.30 and 8.57 dB at tt, ss_cold and ff_hot),
+jolmix_core (core_cmfb_pm 86.2 to 86.7 deg at tt, ss_cold and ff_hot), jolmix_buf (the buffer's
+gain at IF 10 MHz into 1 pF, -0.65, -0.53 and -0.80 dB; at least -0.915 dB, A_buf of 0.9),
+jolmix_bias (vref within 2% of its final value after a supply step, 0.055, 0.361 and 0.118 us; at
+most 0.5 us) and jolmix_trim (the DAC's full-scale current over I_pair, 10.97, 10.62 and 11.05%; at
+least 9.6%, which is DR-16's 26 mV at the outputs). The planted faults are caught: the start-up leg
+cut fails the startup row at every corner, the loads drawn at twice their length put the model's
+IIP3 at -11.3 to -12.1 dBm, the pair sources' gate line vcs left without its off switch puts the
+off current at 406 to 575 uA, a switch's drain strapped to the wrong IF node fails the core's LVS,
+the top cell's wire from the channel's enb line into the buffer left out fails the IP's LVS, the
+DAC's sign switches swapped put code +127 at -34.9 mV (trim_sign), and a search that keeps each bit
+without reading dc_sign leaves no search of the ctrl bench within one LSB. The start-up leg, the
+vcs off switch and the sign switches are cut in the netlist and in the drawn block alike.
 
 ### Model against transistors
 
 | Corner | Gain at 4 GHz, model (dB) | Gain at 4 GHz, transistors (dB) | IIP3, model (dBm) | IIP3, two-tone before the trim DAC (dBm) |
 |---|---|---|---|---|
-| tt | 11.17 | 11.24 | -7.30 | -7.21 |
-| ss_cold | 13.25 | 13.33 | -6.96 | -6.88 |
-| ss_hot | 11.30 | 11.34 | -6.33 | not run |
-| ff_hot | 8.53 | 8.59 | -7.58 | -7.42 |
+| tt | 11.12 | 11.17 | -7.27 | -7.21 |
+| ss_cold | 13.21 | 13.27 | -6.94 | -6.88 |
+| ss_hot | 11.24 | 11.26 | -6.15 | not run |
+| ff_hot | 8.47 | 8.51 | -7.49 | -7.42 |
 
 With the trim DAC the model's IIP3 fell by 0.25 dB at ff_hot and 0.13 dB at ss_hot (tt and ss_cold
 moved by 0.01 dB or less). Its cause was not isolated; at code zero the DAC's sign switch joins the
@@ -178,31 +191,30 @@ The plots are drawn by tools/plots.py (`python3 tools/plots.py`; `--only` draws 
 recorded runs (`make twotone`, `make curves`, `make ramp`, `make losweep`). The files are
 generated and committed with their generator.
 
-![Gain against RF at each corner: extracted points (make curves), model lines](gain_rf.png)
+![Gain against RF at each corner: points of the extracted core (make curves, the core alone drawn), model lines of that run](gain_rf.png)
 
-![Gain against IF at RF 5 GHz: extracted points at 10 and 264 MHz (conv), model lines](gain_if.png)
+![Gain against IF at RF 5 GHz: points of the drawn IP at 10 and 264 MHz (conv), model lines](gain_if.png)
 
-![Gain at RF 5 GHz against the LO level at tt, tt at 1.71 V and ff_hot at 1.71 V (make losweep), extracted](gain_lo.png)
+![Gain at RF 5 GHz against the LO level at tt, tt at 1.71 V and ff_hot at 1.71 V (make losweep), extracted core](gain_lo.png)
 
-![Two-tone: extracted tone and IM3 at -35 and -30 dBm a tone (make twotone), model lines through the low level's tone](twotone.png)
+![Two-tone: tone and IM3 of the extracted core at -35 and -30 dBm a tone (make twotone), model lines through the low level's tone](twotone.png)
 
-![Offset at LO 4 GHz, tt: 30 mismatch samples of the extracted core, and the model's sigma](offset.png)
+![Offset at LO 4 GHz, tt: 30 mismatch samples of the drawn IP, extracted, and the model's sigma](offset.png)
 
-![Offset after the trim search at LO 3.1, 4.0 and 5.0 GHz, tt: 30 mismatch samples of the extracted core with the logic's RTL in the loop (trim rows of `make test`)](trim_residual.png)
+![Offset after the trim search at LO 3.1, 4.0 and 5.0 GHz, tt: 30 mismatch samples of the drawn IP, extracted, with the logic's RTL in the loop (trim rows of `make test`)](trim_residual.png)
 
 ![CMFB loop gain by Tian's method at each corner and fast-cold](cmfb_loop.png)
 
 ![Supply current after a 10 ns step (startup) and during a 100 us ramp (make ramp)](startup.png)
 
-![The drawn core, 141 x 239 um (layout/png_core.py from build/layout/jolmix_core.gds)](jolmix_core_layout.png)
+![The drawn core, 140 x 238 um (layout/png.py from build/layout/jolmix_core.gds)](jolmix_core_layout.png)
 
 ## Operation
 
 DC levels in this section come from `make op` and the headroom, loop and IF-node figures from
-the signoff run and the model bench named above, all with the extracted core. The reference
-current's split and its spread over temperature and corners are schematic figures of the bias
-block from its own runs while it was designed (doc/design-notes.md); the bias and buffer stay
-schematic in every run.
+the signoff run and the model bench named above, all on the drawn IP. The reference current's
+split and its spread over temperature and corners are schematic figures of the bias block from
+its own runs while it was designed (doc/design-notes.md).
 
 ### Transconductor
 An NMOS pair (nfet_01v8, W=16 um, L=0.15 um, 1 mA each, gm/ID 6.6) on a cascoded 2 mA tail takes
@@ -241,10 +253,14 @@ resistance (about 4.6 kohm a side at tt) lies in parallel with the load, so the 
 1.29 kohm and 179 fF at tt (the model's gain_lo bench).
 
 ### Buffer
-Each output is a pfet_01v8_lvt source follower (W=225 um, L=0.35 um) in its own n-well tied to
-its source, fed with 0.5 mA by a pfet_01v8 source (W=250 um, L=0.5 um) mirrored from vbp. The
-output sits at vref plus the follower's V_SG, 0.73 to 1.13 V over the corners, and drives the
-baseband's 1 pF.
+Each output is a pfet_01v8_lvt source follower (W=225 um, L=0.35 um, eight fingers) in its own
+n-wells tied to its source, fed with 0.48 mA at tt by a pfet_01v8 source (W=280 um, L=0.5 um, ten
+fingers) mirrored from vbp; the sources' 28 um fingers beside the vbp diode's 5 um lose 11% of the
+ratio to the narrow-width effect, which their width makes up. The output sits at vref plus the
+follower's V_SG, 0.73 to 1.12 V over the corners, and drives the baseband's 1 pF. Extracted, each
+input takes 83 fF at tt (69 to 101 fF over the corners) and the followers' pole into 1 pF sits
+near 540 MHz (model), under the 800 MHz of the plan's budget; the IF droop at 264 MHz is 2.04 dB
+at ss_hot against its 3 dB limit.
 
 ### Bias
 The reference current I_REF (9.7 uA at tt) is the sum of a PTAT part and a CTAT part, so that it
@@ -300,12 +316,11 @@ I_unit R_IF A_buf, follows vref as the offset's main term does, and a trim holds
 Each unit finger is a pfet_01v8 of W=1 um and L=8 um (1.7% current sigma); bit k has 2^k fingers,
 two to a device. A set bit steers its current into a common node mag, a clear bit into vss, and
 mag goes into ifp for code7 = 0 (outp - outn rises) or into ifn for code7 = 1. At code zero no
-current reaches the IF nodes, and the DAC adds its sign switches' junctions and 5 fF of
-estimated wiring to each. With en low, vcs is at vdd and the
-DAC is off.
+current reaches the IF nodes, and the DAC adds its sign switches' junctions and about 2 fF of its
+own wiring to each (extracted). With en low, vcs is at vdd and the DAC is off.
 
 The code reaches the DAC from four static registers through a combinational mux on band[1:0], so a
-band hop needs no clock edge: a full-scale sign flip settles within 1 mV in 4.8 ns from band's
+band hop needs no clock edge: a full-scale sign flip settles within 1 mV in 5.6 ns from band's
 edge at tt, 2 ns of it the logic's delay. On cal, the search engine finds the code of the band
 selected then: the sign first (the majority of dc_sign at code zero), then the magnitude bits from
 the MSB, each kept while dc_sign still shows the offset's sign. Each decision waits W clocks after
@@ -345,7 +360,9 @@ next bit after each later edge, for the host to sample on sclk's rising edge.
 
 model/jolmix_model.py computes the mixer's figures from the equations below. Its parameters come
 from block benches that it writes and runs at the corner that signoff gives it, on the extracted
-core, the chokes, buffer and bias (`python3 model/jolmix_model.py` is the bench model,
+core, buffer, bias and trim DAC and the chokes' model; the buffer's and the DAC's device
+probes read copies of their schematics held at the mixer's own operating point, since an
+extracted cell numbers its devices anew (`python3 model/jolmix_model.py` is the bench model,
 `python3 model/jolmix_model.py check` the bench model_check). Nothing is cached, and no bench
 reads another's results. Every current below is differential (i_p - i_n).
 
@@ -440,17 +457,54 @@ switches' flicker noise.
 
 ## Layout
 
-jolmix_core is drawn by layout/jolmix_core.tcl, which sources one Magic script a block
-(jolmix_gm.tcl, jolmix_quad.tcl, jolmix_load.tcl); `make layout` writes
-build/layout/jolmix_core.gds, which is never committed. Devices come from the kit's generators
-and are wired with straight metal. The transconductor pair is interdigitated with dummies. The
-switch row is common-centroid (A1 B2 A2 B1 B1 A2 B2 A1, the pair sources at its ends), with C_f
-under it so the sa/sb straps stay short. The loads are common-centroid with dummies, the DDA
-pairs common-centroid, and every group has its guard ring. The cell is 141 x 239 um.
+![The drawn IP jolmix_ip, 264 x 437 um (layout/png.py from build/layout/jolmix_ip.gds): the core in the middle, the buffer and the trim DAC above it, the bias on its right beside the supply straps](jolmix_ip_layout.png)
 
-Extraction (capacitance only) adds about 46 fF to each pair's common source, 8 fF to each fold
-node strap and 62 fF to each IF node. Against the schematic with estimated wire loads it costs
-0.8 dB of gain at 5 GHz at tt and ff_hot and 0.25 dB of flatness.
+jolmix_ip, the IP's top cell, is drawn by layout/jolmix_ip.tcl. It places the core, the trim DAC,
+the buffer and the bias, each drawn by its own script (layout/jolmix_core.tcl with
+jolmix_gm.tcl, jolmix_quad.tcl and jolmix_load.tcl; jolmix_trim.tcl; jolmix_buf.tcl;
+jolmix_bias.tcl) from the kit's device generators, all with the drawing helpers of
+layout/draw.tcl, and wires them with straight metal. `make layout` writes build/layout/CELL.gds
+for each cell; no GDS is committed. The IP is 264 x 437 um (115,400 um2); the chokes are not in it.
+
+| Pin | Layer | Where (um from the lower-left corner) |
+|---|---|---|
+| rfp, rfn | metal3 | bottom edge, x = 61.5 and 114.5, straight under the transconductor's input caps |
+| lop, lon | metal4 | bottom edge, x = 11 and 165 |
+| fp, fn | metal3 | on the core's tank straps at (83.9, 67) and (92.1, 67): the chokes join there from above (taken to the edge they would add about 5 fF a side) |
+| outp, outn | metal4 | top edge, x = 11 and 165 |
+| code0 to code7 | metal3 | left edge, y = 362.19 to 367.79, 0.8 um apart |
+| en | metal2 | right edge, y = 96.26 |
+| vdd, vss | metal4 | two 4 um straps up the right side, x = 254.96 and 260.96, pins at their top ends |
+
+Floorplan. The core (140 x 238 um) sits on the IP's axis (x = 88) with its transconductor at the
+bottom. The LO pins leave the core's sides and run down columns 7 um out on both sides. The IF
+nodes leave the core's sides into columns 3 um out on both sides and run up to the buffer (50 x
+78 um) and the trim DAC (140 x 88 um) above the core, both on the axis; the outputs climb columns
+7 um out to the top edge. The bias (65 x 158 um) stands right of the core. Its lines run in
+columns 11 to 25 um right of the core: vcs straight across at the core's vcs pin and up to the
+DAC; vlo, vref, vbp, enb and vcs into a channel above the core, each line of which crosses both IF
+columns alike; vcm, vbt and vbc into a channel below the core, over the vss bus, across both LO
+columns. vss is a 4 um metal1 bus along the bottom edge into the core's bottom bus and the vss
+strap; the buffer, bias and core take 1 or 2 um taps from the straps, the DAC 0.8 um (it draws
+0.1 mA).
+
+Matching. Core: the transconductor pair interdigitated with dummies; the switch row
+common-centroid (A1 B2 A2 B1 B1 A2 B2 A1, the pair sources at its ends) with C_f under it; the
+loads common-centroid with dummies; the DDA pairs common-centroid. Buffer: the current sources
+(ten 28 um fingers each) and the followers (eight 28.1 um fingers each) each in two halves A B B
+A with dummies, every follower half in its own n-well tied to its output. Bias: the beta
+multiplier's pair as units D B B A B B D (A = XMN1, B = XMN2), its PMOS mirror D A B B A D, the
+copies of pcc side by side in one lvt well. Trim DAC: a 4 x 22 array of unit devices (two 1 x 8
+um fingers), each bit's devices and the diode's spread in mirrored pairs through the array's
+centre, in a ring of dummies; the sign switches at the two ends of the switch row, beside ifp
+and ifn.
+
+Extraction (capacitance only, `signoff run signoff/jolmix_ip.toml`): each IF node carries 108 fF
+of wiring (ifp 108.2, ifn 108.4 fF; 62 fF of it in the core), each fold node 61 fF, each RF pin
+117 fF, each LO pin 239 fF, outp 189.5 and outn 178.9 fF (the buffer's join on outp is longer:
+about 1% of the 1 pF load). Against the IP with only the core drawn, the gain at 5 GHz falls by
+0.08 to 0.11 dB and the gain at IF 264 MHz under that at 10 MHz grows by 0.24 to 0.53 dB
+(`signoff run signoff/jolmix.toml`).
 
 ## Testbenches
 
@@ -464,7 +518,7 @@ measure.py turns a deck's waveforms into figures.
 | flat | gain at each RF, var_db | RF 3.1, 3.5, 4.0, 4.5, 5.0 GHz, IF 10 MHz |
 | offset | vos_mv | LO on, RF sources at 0 V, one mismatch sample a run; mean over 60 to 100 ns |
 | cmfb | pm_deg, ugb_mhz, vcs, cm_err_mv | Tian's method between vcs_o and vcs, LO and RF at 0 |
-| startup | t_start_us, i_final_ma, i_leg_ua | 10 ns supply step from 0 V, LO and RF at 0 |
+| startup | t_start_us, i_final_ma, v_sx_mv | 10 ns supply step from 0 V, LO and RF at 0; v_sx_mv is the start-up leg's gate, near vss once the core runs |
 | off | i_off_ua, v_out_mv, c_en_ff | en falls at 50 ns from the on state, LO and RF at 0; means over 18 to 20 us (gear) |
 | wake | t_start_us, i_final_ma, t_cm_us | en rises at 500 ns from the off state, LO and RF at 0; startup's test from the edge (--t0) |
 | toggle | d_cm_mv, d_i_pct | recorded (`make toggle`): en 1 us off, 2 us on, ten times, LO and RF at 0; the first 0.5 us (from the operating point) against 1.5 to 2 us after the last wake |
@@ -486,6 +540,9 @@ measure.py turns a deck's waveforms into figures.
 | ctrl_flow | setup_slack_ns, hold_slack_ns, band_code_ns, drc_violations, antenna_violations, cell_count, leakage_ua, netlist_* | command: flow/flow.sh, the OpenROAD flow on sky130_fd_sc_hd and the routed netlist through the ctrl bench's tests |
 | trim_records | the 4.0 GHz code's residual at LO 3.1 and 5.0 GHz and at 85 C | recorded (`make trimrecords`): command, seeds 1 to 30 with mismatch at tt |
 | iip2_sens | each group's IM2 sensitivity and share of its sigma | recorded (`make iip2sens`): command, schematic without mismatch, one imbalance at a time |
+| buf | gain_db, droop_db, cin_ff, v_out, v_if | signoff/jolmix_buf.toml: the buffer alone (extracted) with the bias as schematic, inputs at vref, 1 pF a side; AC at 10 and 264 MHz |
+| bias | t_vref_us, i_bias_ua | signoff/jolmix_bias.toml: the bias alone (extracted) from a 10 ns supply step, each line loaded as the mixer loads it; the last time vref is outside 2% of its final value |
+| trim_cell | fs_pct and the currents | signoff/jolmix_trim.toml: the DAC alone (extracted), ifp and ifn held at 0.4 V, vcs from a pair-source copy carrying I_pair at its V_SD; the smaller full scale of codes +127 and -127 over I_pair |
 
 The startup bench prints t_start_us only once the supply current is within 5% of its final value
 and the IF common mode within 20 mV of vref, and only when the final current lies within 25% of

@@ -545,3 +545,114 @@ and from the flow (flow/flow.sh), as each line says.
   node mag (the off bit switches' and the other sign switch's junctions) to ifp alone, so the two IF
   nodes are loaded unevenly; that is one candidate, not shown on a bench.
 - Open: a sign switch pair that is off at code zero would need a gate on the seven magnitude bits.
+
+## The rest drawn
+
+The buffer, the bias and the trim DAC are drawn by one Magic script each (layout/jolmix_buf.tcl,
+jolmix_bias.tcl, jolmix_trim.tcl), and the IP's top cell jolmix_ip by layout/jolmix_ip.tcl, which
+places the core, the DAC, the buffer and the bias and wires them; every block script, the core's
+too, draws with the helpers of layout/draw.tcl. Each cell has its configuration of kind analog
+(signoff/jolmix_buf.toml, jolmix_bias.toml, jolmix_trim.toml, jolmix_ip.toml) with DRC, LVS,
+extraction and one row. In signoff/jolmix.toml the flat extraction of jolmix_ip serves every deck
+that includes ip/jolmix.spice, and the extracted leaf cells serve the benches that wire the blocks
+themselves. Figures come from `signoff run` of each configuration in the work tree, from `signoff
+sim` runs at tt, and from the whole run of signoff/jolmix.toml, as each line says.
+
+### The bias's start-up line made vref settle in 0.56 us at ss_cold
+- Seen: the bias row (vref within 2% of its final value after a 10 ns supply step, the bias alone
+  and extracted, its lines loaded as in the mixer) read 0.558 us at ss_cold in the first layout
+  (limit 0.5 us, from the start-up budget); the schematic reads 0.198 us.
+- Cause: the start-up leg's gate line sx carried 38 fF of wiring, and the minimum-size XMSN that
+  discharges it passes only nA until the core's ng rises.
+- Fix: the start-up devices moved to the left ends of their rows beside sx's trunk: 17.6 fF, and
+  0.361 us at ss_cold (0.055 us at tt, 0.118 us at ff_hot).
+
+### The kit's resistor snake read long, and its short two-finger device contacts a gate below
+- Seen: LVS of the bias failed on XRC2 (178.7 um), XRC and XRA drawn as the generator's snakes:
+  Magic reads a two-finger snake 1.6 to 1.8% long. The generator's two-finger L=0.15 PMOS (XPCM,
+  XPLO) puts one gate contact under the device, where the row's drain and source connections leave.
+- Fix: the long resistors are straight res_high_po segments in series (XRC2 six of 28.84 um, XRC
+  two of 30.43 um, XRA two of 33.22 um); each segment adds a head of about 523 ohm equivalent, so
+  the segments are shorter than the single resistor's share and the totals agree within 0.2% at
+  -20, 27 and 85 C (82.72 kohm for XRC2 at 27 C). The schematic carries the same segments. XPCM
+  and XPLO are two single fingers each, with the junction areas of what is drawn.
+
+### The buffer's 150 fingers made every transient of the mixer slower
+- Seen: Magic's extraction, as signoff runs it, gives one device a finger. The first buffer
+  (sources nf=50 of 5 um, followers nf=24 of 9.4 um) extracted to 160 transistors against 6 in the
+  schematic; with the top cell extracted the mix bench took 190 s at tt against 67 s with the core
+  alone drawn.
+- Fix: sources of ten 28 um fingers and followers of eight 28.1 um fingers, each device still two
+  halves A B B A with dummies and each follower half in its own n-well: 48 transistors.
+- Then seen: with 25 um fingers beside the bias's 5 um vbp diode the sources carried 11.5% less
+  (428 against 483.6 uA at tt, schematic): the narrow-width effect, smooth over the finger count
+  (438 uA at nf=20). Fix: W=280 in place of 250 (140 um2): 477.7, 390.6 and 597.1 uA at tt,
+  ss_cold and ff_hot against 483.6, 400.4 and 599.7 before; the sources keep 0.59 V at ss_cold.
+
+### The DAC's extraction undoes its two-finger devices
+- Seen: the DAC's schematic holds two unit fingers a device (123 devices), but the extraction
+  gives one a finger: 326 transistors, 112 of them the dummy ring's fingers with every terminal on
+  vdd. The diode XDIODE (47 fingers) had to become 24 devices to spread over the array.
+- Fix: the dummies beside the array keep only the finger next to it (the edge units see the same
+  neighbour), those above and below stay whole units: 278 transistors, 64 of them dummies.
+  The unit fingers themselves (174) are what the DAC is; the offset trim's note on its first DAC
+  (211 devices) holds again for its simulation time.
+
+### The top cell's first routes
+- Seen: Magic's DRC found metal4 spacing errors at the core's top pins (vcs_o, vref, vbp): the
+  via3 pads at the pins sat 0.2 um from the core's metal4 under its top edge. LVS then found the
+  DDA's output apart from vcs: vcs's column ran only from the channel above the core up to the DAC.
+- Fix: metal3 risers out of the core before the via to metal4; the column from the core's and
+  the bias's vcs pins up to the DAC.
+
+### Device probes do not reach extracted cells
+- Seen: the model's LO-on bench probed @m.xbuf.xfp...[gm] and the DAC's diode [id], and the
+  startup and ramp benches @m.xdut.xbias.xmsu...[id]; signoff numbers an extracted cell's devices
+  anew, so each probe names nothing.
+- Fix: the model puts copies of the buffer's and the DAC's schematics on the mixer's own nodes
+  (ifp, ifn, vbp and vcs through unit-gain sources, so each device sits at its operating point
+  and loads nothing) and probes those; the DAC's unit current is the sum of the diode's devices
+  over its 47 fingers. The startup and ramp benches print v_sx_mv, the start-up leg's gate
+  (near vss once the core runs, so the leg is off), in place of the leg's current.
+
+### The drawn IP took three times as long to simulate as the IP with the core alone drawn
+- Seen: the mix bench at tt took 190 s with the drawn IP (the first buffer, the DAC's whole
+  dummy units) against 67 s with only the core drawn; the model bench at tt took 12 min. The first
+  whole run of signoff/jolmix.toml on the drawn IP had not finished its trim rows after 52 min
+  (each trim search 230 to 270 s, 16 runs on 8 cores). Magic's netlist holds 501 transistors,
+  one a finger, against 338 devices in the schematics.
+- Cause: device evaluation sets the time of every step, and the extraction splits every
+  multi-finger device of the schematic into its fingers and keeps every dummy.
+- Fix: `make extracted` takes each cell's netlist from `signoff extract` (Magic's, matched against
+  the schematic) and joins its parallel fingers into the schematic's devices (tools/merge_fingers.py):
+  fingers of one model, length and finger width on the same gate, bulk and pair of source and
+  drain nets become devices of as many fingers as the schematic's devices of that size have,
+  their junction areas summed; transistors whose four terminals are one net (the dummies) are
+  left out, and every capacitor stays. signoff/jolmix.toml simulates those netlists
+  (extracted = build/extracted/CELL.merged.spice); signoff checks that each still matches the
+  schematic and holds Magic's capacitance. The IP's netlist falls from 501 transistors to 188.
+  A joined device draws one mismatch sample for its whole area, as the schematic's does, and the
+  kit sets its sigma by that area, so the spread of parallel fingers is the same. The mix bench
+  read 11.165 dB on the joined netlist and 11.224 dB on Magic's finger by finger (tt, the same
+  layout), and took 142 s against 462 s, both beside a whole run on the same cores.
+
+### The drawn buffer and routes cost 0.5 dB of IF droop at ss_hot
+- Seen (`signoff run signoff/jolmix.toml`, drawn IP, against the run with the core alone drawn):
+  the gain at IF 264 MHz under that at 10 MHz reads 0.92, 1.44, 2.04 and 0.50 dB at tt, ss_cold,
+  ss_hot and ff_hot against 0.60, 1.04, 1.51 and 0.26 dB; the gain at 5 GHz falls by 0.08 to
+  0.11 dB (9.80, 11.92, 9.51 and 7.15 dB), inside the 0.3 dB that the step allows for wiring.
+- Cause: the buffer's extracted inputs take 83 fF at tt (the schematic's estimate was 58 fF of
+  gate and 10 fF of wiring), each IF node carries 108 fF of wiring in the IP (62 fF of it in the
+  core), and the followers' pole into 1 pF sits near 540 MHz (model), under the plan's 800 MHz.
+- Open: the row holds with 0.96 dB to spare at ss_hot; nothing was changed for it in this step.
+
+### The trim's worst residual at LO 5.0 GHz reads 0.66 mV
+- Seen: on the drawn IP the trim rows read sigma 0.14, 0.13 and 0.21 mV and worst 0.49, 0.25 and
+  0.66 mV at LO 3.1, 4.0 and 5.0 GHz (limit 1 mV), against worst 0.29, 0.26 and 0.28 mV with the
+  core alone drawn (on other draws). Sample 26 at 5.0 GHz ends at code 16, about 2.4 LSB from
+  zero, where a noiseless search should end within one LSB.
+- Cause: not isolated. Candidates: a decision taken on the LO ripple that passes the bench's 1 ns
+  low-pass at 5 GHz, or outputs not settled within the one clock a decision waits, with the drawn
+  IF capacitance.
+- Open: the rows hold; the ctrl bench's default wait (W = 8 clocks) and majority (N = 255) are
+  what the receiver runs, and the transistor bench runs the shortest (W = 1, N = 1).

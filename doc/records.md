@@ -2,27 +2,32 @@
 
 Runs too long or too broad for CI, made by the make targets named with each table, and kept here
 with their failures. Every figure says whether it comes from the schematic (junction areas and
-estimated wire loads) or from the extracted core (the drawn jolmix_core with its extracted
-capacitance, the chokes, buffer and bias as schematic, and from this step on the trim DAC as
-schematic too). Runs made before the trim DAC was added say so in their first line.
+estimated wire loads), from the extracted core (the drawn jolmix_core with its extracted
+capacitance, the chokes, buffer, bias and trim DAC as schematic: the runs before the rest was
+drawn) or from the drawn IP (jolmix_ip with every block and the wiring between them extracted,
+parallel fingers joined by `make extracted`, the chokes as their coil model). Runs made before
+the trim DAC was added say so in their first line. The runs on the extracted core stand as they
+were made; those rerun on the drawn IP say so.
 
-## Offset on two draws, extracted core
+## Offset on two draws, drawn IP
 
-The three offset rows at code zero on the trim DAC's netlist: the CI draw from `make test` (.ci/run
-on a clean clone, 2026-12-25) and a second draw, `signoff sim signoff/jolmix.toml offset --corner tt
---seed 2`, 2026-12-25, both 30 samples at tt on the extracted core (chokes, buffer, bias and DAC as
-schematic). The second draw ran on the DAC's first cut (127 one-finger devices); the DAC is the last
-instance in either cut, and on the CI draw the final DAC moved no sample by more than 0.7 uV
-against the run before the DAC was added, so the other devices kept their draws.
+The three offset rows at code zero on the drawn IP: the draw of `signoff run signoff/jolmix.toml`
+(seeds 1 to 30, the run of 2026-12-25 that the datasheet quotes) and a second draw, `signoff sim
+signoff/jolmix.toml offset --corner tt --seed 2`, 2026-12-25, both 30 samples at tt. The extracted
+IP numbers its devices anew, so both draws differ from those of the core alone drawn (kept below
+them).
 
 | Draw | LO 4.0 GHz sigma (mV) | LO 3.1 GHz sigma (mV) | LO 5.0 GHz sigma (mV) | Samples from, to (mV) |
 |---|---|---|---|---|
-| CI (seeds 1 to 30) | 3.96 | 4.51 | 4.26 | -13.2 to +7.4 |
-| second (--seed 2) | 3.74 | 4.29 | 4.04 | -8.2 to +10.8 |
-| before the DAC, CI's seeds | 3.96 | 4.51 | 4.26 | the same samples within 0.7 uV |
+| drawn IP, seeds 1 to 30 | 4.12 | 4.64 | 4.41 | -8.3 to +9.4 |
+| drawn IP, --seed 2 | 2.96 | 3.41 | 3.21 | -10.1 to +4.2 |
+| core alone drawn, seeds 1 to 30 (CI, before this step) | 3.96 | 4.51 | 4.26 | -13.2 to +7.4 |
+| core alone drawn, --seed 2 | 3.74 | 4.29 | 4.04 | -8.2 to +10.8 |
 
-Every row holds its 5 mV limit on both draws; LO 3.1 and 5.0 GHz stay over the 4 mV aimed at
-before the trim step (signoff/pending, offset_hold).
+Every row holds its 5 mV limit on both draws. The two draws of the drawn IP lie 28 to 36% apart,
+where two 30-sample sigmas differ by about 18% rms (13% each); the model reads 3.99
+mV at LO 4.0 GHz. On the first draw all three rows stand over the 4 mV aimed at before the trim
+step (signoff/pending, offset_hold).
 
 ## IIP2, extracted core
 
@@ -182,19 +187,21 @@ point (the first 0.5 us, from the DC solution) against 1.5 to 2 us after the las
 
 Every corner comes back within the 1 mV and 1% asked for.
 
-## DC levels, extracted core
+## DC levels, drawn IP
 
-`make op`, 2026-12-25: the operating point with the LO and RF sources at 0 V, the trim code zero.
+`make op`, 2026-12-25, on the drawn IP (jolmix_ip extracted, fingers joined): the operating point
+with the LO and RF sources at 0 V, the trim code zero.
 
 | Corner | Supply current (mA) | outp, outn (V) | ifp, ifn (V) | vref (V) | fp, fn (V) | vcm (V) | vlo (V) | vcs (V) | vbp (V) | vbt (V) | vbc (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.91 | 0.928 | 0.489 | 0.489 | 1.767 | 1.389 | 0.669 | 0.630 | 0.680 | 0.826 | 1.120 |
-| ss_cold | 3.57 | 1.125 | 0.533 | 0.535 | 1.679 | 1.396 | 0.452 | 0.438 | 0.513 | 0.849 | 1.133 |
-| ss_hot | 3.43 | 0.910 | 0.474 | 0.474 | 1.681 | 1.387 | 0.615 | 0.627 | 0.675 | 0.819 | 1.127 |
-| ff_hot | 4.41 | 0.730 | 0.444 | 0.442 | 1.854 | 1.387 | 0.914 | 0.843 | 0.861 | 0.808 | 1.117 |
+| tt | 3.90 | 0.926 | 0.489 | 0.489 | 1.767 | 1.389 | 0.669 | 0.630 | 0.680 | 0.826 | 1.120 |
+| ss_cold | 3.56 | 1.122 | 0.533 | 0.535 | 1.679 | 1.396 | 0.452 | 0.439 | 0.513 | 0.849 | 1.133 |
+| ss_hot | 3.44 | 0.909 | 0.474 | 0.474 | 1.681 | 1.387 | 0.615 | 0.628 | 0.675 | 0.819 | 1.127 |
+| ff_hot | 4.39 | 0.729 | 0.444 | 0.442 | 1.854 | 1.388 | 0.914 | 0.843 | 0.861 | 0.808 | 1.117 |
 
-Against the same run before the trim DAC, the supply current is 0.07 to 0.09 mA higher (the DAC's
-copy of I_pair and its units) and every node is within 1 mV.
+Against the same run with the core alone drawn (3.91, 3.57, 3.43 and 4.41 mA), the outputs sit 1 to
+3 mV lower (the buffer's sources carry 1 to 2% less with their wider fingers) and every other node
+is within 1 mV.
 
 ## Crossings, extracted core
 
