@@ -72,25 +72,6 @@ proc ::draw::stack {a b x y} {
     for {set n $a} {$n < $b} {incr n} { via $n $x $y }
 }
 
-# a kit device from its generator, centred on (cx, cy); returns its box: x0 y0 x1 y1
-proc ::draw::dev {name gen cx cy args} {
-    variable ox; variable oy
-    set old [lindex [units] 0]
-    units microns
-    box 0 0 0 0
-    eval [list magic::gencell sky130::$gen $name] $args
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    set w [expr {$x1 - $x0}]
-    set h [expr {$y1 - $y0}]
-    set llx [q [expr {$cx + $ox - $w / 2.0}]]
-    set lly [q [expr {$cy + $oy - $h / 2.0}]]
-    move to ${llx}um ${lly}um
-    select clear
-    units $old
-    return [list [expr {$llx - $ox}] [expr {$lly - $oy}] [expr {$llx - $ox + $w}] [expr {$lly - $oy + $h}]]
-}
-
 # a kit device from its generator, its box's lower-left corner at (x, y); returns its box
 proc ::draw::place {name gen x y args} {
     variable ox; variable oy
@@ -105,6 +86,20 @@ proc ::draw::place {name gen x y args} {
     select clear
     units $old
     return [list [expr {$x0 - $ox}] [expr {$y0 - $oy}] [expr {$x1 - $ox}] [expr {$y1 - $oy}]]
+}
+
+# a kit device from its generator, centred on (cx, cy); returns its box: x0 y0 x1 y1
+proc ::draw::dev {name gen cx cy args} {
+    variable ox; variable oy
+    lassign [place $name $gen $cx $cy {*}$args] x0 y0 x1 y1
+    set w [expr {$x1 - $x0}]
+    set h [expr {$y1 - $y0}]
+    set llx [q [expr {$cx + $ox - $w / 2.0}]]
+    set lly [q [expr {$cy + $oy - $h / 2.0}]]
+    select cell $name
+    move to ${llx}um ${lly}um
+    select clear
+    return [list [expr {$llx - $ox}] [expr {$lly - $oy}] [expr {$llx - $ox + $w}] [expr {$lly - $oy + $h}]]
 }
 
 # a drawn block placed in parent with its own origin at (dx, dy); returns its box in parent's um

@@ -80,7 +80,7 @@ def chunks(count, allowed):
 
 def merge(text, counts):
     """The netlist with its fingers joined and its dummies left out."""
-    out, groups, order = [], collections.defaultdict(list), []
+    out, groups = [], collections.defaultdict(list)
     for line in lines(text):
         words = line.split()
         if not words or not words[0].upper().startswith("X") or "fet_" not in line:
@@ -96,7 +96,6 @@ def merge(text, counts):
         ends = (source, drain) if flip else (drain, source)
         key = (model, gate, bulk, ends, round(size["l"], 3), round(size["w"], 2))
         if key not in groups:
-            order.append(key)
             out.append(key)
         groups[key].append((name, size, flip))
     merged = []
