@@ -9,11 +9,11 @@ CORNER  ?= tt
 # fault runs four corners of a long model
 JOBS    ?= $(shell echo $$(( 2 * $$(nproc) )))
 
-.PHONY: all sim test unit layout extracted layout-png signoff rtl gmid twotone pairs crossings ramp curves op losweep toggle iip2 iip2sens ctrl flow trim trimrecords hop clean
+.PHONY: all sim test unit layout extracted layout-png signoff rtl gmid twotone pairs crossings ramp curves op losweep toggle wakeoff iip2 iip2sens ctrl flow trim trimrecords hop clean
 
 all: sim
 
-BENCHES := mix conv flat cmfb startup off wake iso dac_fs hop noise model model_check
+BENCHES := mix conv flat cmfb startup off wake wake_short iso dac_fs hop noise model model_check
 
 sim: extracted rtl
 	@mkdir -p build; echo "At $(CORNER), the drawn IP extracted (make extracted) with the chokes as their coil model (signoff sim, one bench at a time; logs in build/sim-BENCH.log)"; \
@@ -114,6 +114,12 @@ losweep: extracted
 
 toggle: extracted
 	$(SIGNOFF) sim $(CONFIG) toggle --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/toggle
+
+# the wake after a short power-down: en low 10 ns to 4 us at ss_cold, and en low 0.1 us at both
+# ends of the supply and of the temperature with each process
+wakeoff: extracted
+	$(SIGNOFF) sim $(CONFIG) wake_short --corner ss_cold --at toff=10n,30n,100n,300n,1u,2u,4u -j 4 --out build/records/wakeoff
+	$(SIGNOFF) sim $(CONFIG) wake_short --corner tt,ss_cold,ff_hot --at vdd=1.71,1.89 --at temp=-20,85 -j 4 --out build/records/wakegrid
 
 # iip2 at every corner on 8 samples, and at tt with two tones of -23 dBm each (-28 dBm at the lower level)
 iip2: extracted

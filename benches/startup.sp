@@ -5,14 +5,15 @@
 Vsup vdd 0 pwl(0 0 10n {vdd})
 .tran 1n 2u 0 2n uic
 .save i(vsup) v(xdut.xip.ifp) v(xdut.xip.ifn) v(xdut.xip.vref) v(xdut.xip.xbias_sx)
-* the start-up leg's gate: near vss once the core runs, so the leg is off
-.meas tran v_sx avg v(xdut.xip.xbias_sx) from=1.9u to=2u
-.meas tran v_sx_mv param='v_sx*1e3'
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+* the start-up leg's gate: near vss once the core runs, so the leg is off
+meas tran v_sx avg v(xdut.xip.xbias_sx) from=1.9u to=2u
+let v_sx_mv = v_sx * 1e3
+echo "v_sx_mv = $&v_sx_mv"
 let ifp = v(xdut.xip.ifp)
 let ifn = v(xdut.xip.ifn)
 let vref = v(xdut.xip.vref)

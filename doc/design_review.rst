@@ -10,8 +10,8 @@ and margin step (RV-14, RV-15), and the plan's IIP2, I/Q pair and views (DR-18 t
 reviews themselves are *jolmix: design review of the plan* and its sections *Review of the first
 circuit*, *Review of the drawn core and the model*, *Review of the plan's additions*, *Review of
 the power-down and the margin step* and *Review of the plan's IIP2, I/Q pair and views*. The
-step that drew the rest adds what was found while drawing (DW-1 to DW-4); no reviewer has read
-that step yet.
+step that drew the rest adds what was found while drawing (DW-1 to DW-4), and a later check of the
+drawn IP's power-down adds RV-16; no reviewer has read those steps yet.
 
 Results come from ``signoff run`` of signoff/jolmix.toml and of each drawn cell's configuration,
 2026-12-25, on the **drawn IP** (jolmix_ip drawn by layout/jolmix_ip.tcl with every block and the
@@ -333,3 +333,10 @@ alone was drawn (the step before). Severities: *blocks* (a row fails or a check 
        drawn IF capacitance)
      - rows trim_worst_lo50 (every sample within 1 mV) and trim_sigma_lo50
      - sigma 0.21 mV, worst 0.66 mV (sample 26, code 16): met
+   * - RV-16
+     - en low 0.1 us from running: wake 2.83 us at ss_cold; vcm, still high, held the start-up
+       PMOS off
+     - blocks
+     - sx set to vdd while off; the leg opened by a series NMOS
+     - row wake_short
+     - 0.386 us at ss_cold

@@ -14,9 +14,9 @@ XMP4 ng pc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 
 
 * start-up
 * minimum size: a few uA until the core conducts
-XMSU pc sx ng vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU pc sx su vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * off once vcm is up
-XMSP sx vcm sp vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP sx vcm vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper: holds pc at vdd against XMN2's leakage while the core is off
 XMSK pc vcm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate on ng, not vbt: a half-on ctat cell can feed vbt without the core
@@ -87,11 +87,10 @@ XNCM cm cm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 * enb for the off switches here and in the buffer: minimum, 0.15 pF of gates in a few ns
 XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* start-up leg off: XMSE cuts XMSP's source, so it cannot pull sx up against XMSD
-* minimum: in series with XMSP's L=1 it costs the leg little
-XMSE sp enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sx to vss: minimum, L=0.5 as the pull-downs below
-XMSD sx enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sx set to vdd while off, so the leg starts the core at en's edge whatever vcm holds; L=0.5 as the pull-ups below
+XMSD sx en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the leg's off switch: with sx set it would join pc's pull-up to ng's pull-down; minimum, under XMSU's L=1
+XMSG su en ng vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pull-ups on en and pull-downs on enb, minimum width: tens of uA against the lines' 10 to 20 uA
 * L=0.5 keeps their leakage off the lines while on
 XOPC pc en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -170,8 +170,7 @@ proc ::bias::draw {} {
     ::bias::channel c0 {} {rs pc vss ng pcc sx}
     ::bias::row c0 c1
     set n sky130_fd_pr__nfet_01v8
-    # the start-up leg's nmos, gates on ng and sx
-    ::bias::mos msu $n 0.42 1 1 ng pc sx
+    # the start-up leg's pull-down of sx, gate on ng
     ::bias::mos msn $n 0.42 1 1 vss sx ng
     ::bias::mos dn1 $n 10 1 2 vss vss vss
     ::bias::mos mn2a $n 10 1 2 rs pc ng
@@ -185,9 +184,11 @@ proc ::bias::draw {} {
     ::bias::end
 
     # nmos legs and off switches
-    ::bias::channel c1 {vss ng sx} {vref pcc vss vbp vbt vlo nc cm enb sx ng a}
+    ::bias::channel c1 {vss ng} {pc su vref pcc vss vbp vbt vlo nc cm enb ng a}
     ::bias::row c1 c2
-    ::bias::mos mmsd $n 0.42 0.5 1 vss sx enb
+    # the start-up leg's nmos and its off switch, gates on sx and en
+    ::bias::mos msu $n 0.42 1 1 su pc sx
+    ::bias::mos msg $n 0.42 0.15 1 ng su en 0.5
     ::bias::mos mc2 $n 5 0.5 1 vref pcc a
     ::bias::mos mnp $n 2 0.5 1 vss vbp vbt
     ::bias::mos mnt $n 2 0.5 1 vss vbt vbt
@@ -205,7 +206,7 @@ proc ::bias::draw {} {
     ::bias::end
 
     # resistors, every one res_high_po_0p69; long ones in segments of the schematic's length
-    ::bias::channel c2 {a vbt enb nc cm en vref} {rs vref vss vbc nc sv ct vcm}
+    ::bias::channel c2 {sx a vbt enb nc cm en vref} {rs vref vss vbc nc sv ct vcm}
     ::bias::row c2 c3
     set ::bias::rowres $::bias::y
     ::bias::res rs 10.1 1 rs vss
@@ -217,11 +218,10 @@ proc ::bias::draw {} {
     ::bias::end
 
     # pmos legs, start-up and off switches
-    ::bias::channel c3 {vss sr cm} {sp sx vdd pc a ct vbp sv sr vlo enb pcc vcs}
+    ::bias::channel c3 {vss sr cm} {sx vdd pc a ct vbp sv sr vlo enb pcc vcs}
     ::bias::row c3 c4
     set p sky130_fd_pr__pfet_01v8
-    ::bias::mos msp $p 0.42 1 1 sp sx vcm
-    ::bias::mos mse $p 0.42 0.15 1 vdd sp enb 0.5
+    ::bias::mos msp $p 0.42 1 1 vdd sx vcm
     ::bias::mos msk $p 0.42 2 1 vdd pc vcm
     ::bias::mos mpa $p 4 1 1 vdd a pc
     # L=0.15 pairs as two single fingers: two fingers of the generator contact a gate below
@@ -239,8 +239,10 @@ proc ::bias::draw {} {
     ::bias::end
 
     # pmos mirror A B B A with dummies; the copies of pcc side by side in one lvt well
-    ::bias::channel c4 {vcm enb pc vbp vlo en} {vdd pc ng pcc vbt vbc vcm}
+    ::bias::channel c4 {vcm enb pc vbp vlo en} {vdd pc ng pcc vbt vbc vcm sx}
     ::bias::row c4 c5
+    # sx's pull-up while off, by the trunk
+    ::bias::mos msd $p 0.42 0.5 1 vdd sx en
     ::bias::mos dp1 $p 5 1 1 vdd vdd vdd
     ::bias::mos mp3a $p 5 1 1 vdd pc pc
     ::bias::mos mp4a $p 5 1 1 vdd ng pc
@@ -256,7 +258,7 @@ proc ::bias::draw {} {
     ::bias::end
 
     # decoupling and the ctat cell's cap
-    ::bias::channel c5 {vdd pc pcc} {vdd vss}
+    ::bias::channel c5 {vdd pc pcc en} {vdd vss}
     ::bias::row c5 c6
     ::bias::cap cpc 10 pc vdd
     ::bias::cap cng 10 ng vss

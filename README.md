@@ -56,9 +56,9 @@ a combinational mux, finds it on cal from the sign of the outputs, and takes its
 | trim DAC | ip/jolmix_trim.spice (written by tools/trim_netlist.py), layout/jolmix_trim.tcl | ifp ifn code0 code1 code2 code3 code4 code5 code6 code7 vdd vss vcs |
 | control logic | rtl/jolmix_ctrl.sv and its submodules, flow/ | clk rst_n sclk sen sdi sdo band[1:0] cal dc_sign code[7:0] en busy done; supply vddd vssd |
 
-The drawn IP jolmix_ip is 264 x 437 um (115,400 um2): the core (140 x 238 um) in the middle with
+The drawn IP jolmix_ip is 262 x 437 um (114,500 um2): the core (140 x 238 um) in the middle with
 the RF and LO pins on the bottom edge, the buffer (50 x 78 um) and the trim DAC (140 x 88 um)
-above it with the outputs on the top edge and the code pins on the left, and the bias (65 x 158
+above it with the outputs on the top edge and the code pins on the left, and the bias (63 x 160
 um) on its right beside the vdd and vss straps. The IF nodes leave the core at both sides and run
 up columns that mirror each other to the buffer and the DAC; the fold nodes fp and fn are pins on
 the core's tank straps, where the chokes join from outside (doc/jolmix_ip_layout.png, made from
@@ -71,7 +71,10 @@ The figures below come from `signoff run signoff/jolmix.toml` of 2026-12-25 in t
 run that `make test` makes) on the **drawn IP**: jolmix_ip as drawn, capacitance extracted, its
 parallel fingers joined into the schematic's devices (`make extracted`), so every block and the
 wiring between them is extracted; the chokes are the coil's lumped model outside it. signoff's
-own tables call such a run "on the schematic" because the chokes are. Rows marked model come from
+own tables call such a run "on the schematic" because the chokes are. The start-up rows and the
+supply current with en low come from `signoff sim` runs of 2026-12-26 with the bias's start-up
+leg as it now is (set while en is low); the other rows from the run of 2026-12-25, before that
+change to the bias. Rows marked model come from
 the Python model (model/), whose parameters come from block benches run at the same corner on the
 same extracted blocks; rows marked logic from the logic bench (RTL under Icarus) or the flow.
 Every configuration ends SIGNOFF PASS. doc/datasheet.md holds the full table and the plots;
@@ -96,9 +99,10 @@ doc/records.md holds the recorded runs.
 | Logic leakage, ff_100C_1v95 (uA) | <= 2 | 1.937 | | | | logic, flow |
 | Logic setup slack at 100 MHz (ss_n40C_1v60), hold slack (ff_100C_1v95) (ns) | >= 0 | +0.218, +0.183 | | | | logic, flow |
 | CMFB phase margin (deg) | >= 50 | 86.2 | 86.3 | 86.6 | 86.7 (85.8 at -20 C) | extracted |
-| Start-up after a 10 ns supply step (us) | <= 1 | 0.368 | 0.522 | 0.457 | 0.365 | extracted |
-| Supply current with en low (uA) | <= 1 | 0.046 | 0.044 | 0.051 | 0.179 | extracted |
-| Start-up from en's rising edge (us) | <= 1 | 0.404 | 0.569 | 0.501 | 0.401 | extracted |
+| Start-up after a 10 ns supply step (us) | <= 1 | 0.372 | 0.531 | 0.464 | 0.367 | extracted |
+| Supply current with en low (uA) | <= 1 | 0.046 | 0.044 | 0.051 | 0.178 | extracted |
+| Start-up from en's rising edge, settled off (us) | <= 1 | 0.400 | 0.561 | 0.495 | 0.397 | extracted |
+| Start-up from en's rising edge, en low 0.1 us from running (us) | <= 1 | 0.273 | 0.386 | 0.305 | 0.305 | extracted |
 | Supply power, LO on (mW) | <= 12 at tt | 7.01 | 6.09 | 5.88 | 8.30 | extracted |
 | DSB noise figure, IF 10 MHz, trim DAC at full code (dB) | <= 12, stretch | 9.99 | 9.02 | 11.46 | 11.27 | model, estimate from .noise |
 | LO-to-RF isolation at 5 GHz (dB) | >= 40, stretch | 101.3 | 101.8 | 100.1 | 101.0 | extracted |
@@ -106,8 +110,8 @@ doc/records.md holds the recorded runs.
 
 The drawn cells' own configurations add one row each, on the cell alone and extracted: the
 buffer's gain at IF 10 MHz into 1 pF (-0.65, -0.53 and -0.80 dB at tt, ss_cold and ff_hot; at
-least -0.915 dB, the budget's A_buf of 0.9), the bias's vref settling after a supply step (0.055,
-0.361 and 0.118 us; at most 0.5 us), the DAC's full-scale current over I_pair (10.97, 10.62 and
+least -0.915 dB, the budget's A_buf of 0.9), the bias's vref settling after a supply step (0.059,
+0.380 and 0.124 us; at most 0.5 us), the DAC's full-scale current over I_pair (10.97, 10.62 and
 11.05%; at least 9.6%, DR-16's 26 mV), the IP's gain at RF 4 GHz on Magic's netlist finger by
 finger (11.22, 13.30 and 8.57 dB; at least 5 dB), and the core's CMFB phase margin (86.2, 86.3
 and 86.7 deg; at least 50 deg).
@@ -148,6 +152,7 @@ Recorded runs outside CI, each into build/records:
     make curves              # the flat bench at the four corners
     make losweep             # conv over LO levels of 300 to 900 mVpp, at tt and at ff_hot 1.71 V
     make toggle              # en toggled ten times, at the four corners
+    make wakeoff             # the wake after en low 10 ns to 4 us (ss_cold), and after 0.1 us at the crossings
     make ramp                # a 100 us supply ramp at the four corners
     make op                  # DC levels at the four corners
     make crossings           # each block's shortest bench at the crossings

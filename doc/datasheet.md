@@ -51,9 +51,9 @@ zero). The logic's pins are in the section Offset trim.
 | rfp, rfn | analog in | none: each pin sees only a 2.07 pF MIM cap to a gate | RF input from a 100 ohm differential source |
 | lop, lon | analog in | none: each pin sees two 2.07 pF MIM caps to switch gates | LO input, 600 mVpp differential from 50 ohm a side |
 | outp, outn | analog out | 0.93 V at tt; 1.12 V at ss_cold, 0.91 V at ss_hot, 0.73 V at ff_hot; with en low, vss (under 0.1 mV at every corner, off bench) | IF output, differential, into 1 pF each; with en low each is pulled to vss by a minimum NMOS |
-| en | digital in, CMOS at vdd | high (vdd) = on, low (vss) = off | power-down; gates only, no DC path: 5.5 to 6.6 fF of switched charge over the corners (6.0 fF at tt, off bench); tie to vdd to keep the mixer on |
+| en | digital in, CMOS at vdd | high (vdd) = on, low (vss) = off | power-down; gates only, no DC path: 42.0 to 43.4 fF of switched charge over the corners (42.9 fF at tt, off bench, the drawn IP); tie to vdd to keep the mixer on |
 | code0 to code6, code7 | digital in, CMOS at vdd | the trim code: magnitude LSB first, then the sign | from the logic's code[7:0]; each pin drives two minimum gates; tie to vss for code zero |
-| vdd | supply | 1.71 to 1.89 V | 3.90 mA at tt with the LO off and code zero; with en low 0.046 uA at tt, 0.179 uA at ff_hot (off bench); with the logic's leakage on vddd, the IP draws 2.12 uA at most |
+| vdd | supply | 1.71 to 1.89 V | 3.90 mA at tt with the LO off and code zero; with en low 0.046 uA at tt, 0.178 uA at ff_hot (off bench); with the logic's leakage on vddd, the IP draws 2.12 uA at most |
 | vss | ground | 0 V | substrate and every return |
 
 Inner nodes at tt (ss_cold, ss_hot, ff_hot): fold nodes 1.77 V (1.68, 1.68, 1.85), IF nodes
@@ -83,7 +83,10 @@ Unless a row names a recorded run, every figure comes from `signoff run signoff/
 layout/jolmix_ip.tcl with every block and the wiring between them, its capacitance extracted and
 its parallel fingers joined into the schematic's devices (`make extracted`), with the chokes as
 the coil's lumped model outside it. signoff's own table calls such a run "on the schematic"
-because the chokes are. "extracted core" marks a recorded run made with the core alone drawn. Model figures come from the model bench in the same run, logic figures from the
+because the chokes are. The rows of start-up, start-up from en, supply current with en low and
+en's switched charge come from `signoff sim` runs of 2026-12-26 on the drawn IP with the bias's
+start-up leg as it now is (set while en is low); the other rows come from the run of 2026-12-25,
+before that change to the bias. "extracted core" marks a recorded run made with the core alone drawn. Model figures come from the model bench in the same run, logic figures from the
 ctrl and ctrl_flow benches. The trim code is zero in every row but the trim's own. RF and LO come from 50 ohm sources (LO 600
 mVpp differential, RF 5 mV peak differential), each output drives 1 pF, and gain is the
 differential IF at the outputs over the differential RF at the pins.
@@ -112,11 +115,12 @@ differential IF at the outputs over the differential RF at the pins.
 | CMFB phase margin, fast and cold | ff, 1.89 V, -20 C (cmfb_pm_fc) | >= 50 deg | | | | 85.8 | extracted |
 | CMFB unity gain | | - | 6.1 | 5.7 | 4.6 | 5.8 (8.1 at -20 C) | extracted (MHz) |
 | IF common mode less vref | operating point (own row cmfb_cm) | within 20 mV | -0.3 | -2.2 | 0.0 | 2.1 | extracted (mV) |
-| Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.368 | 0.522 | 0.457 | 0.365 | extracted |
-| Start-up on a 100 us ramp | supply current and IF common mode settled, from the ramp's start (`make ramp`, core alone drawn, before the trim DAC) | - | 90.7 | 91.5 | 91.7 | 90.3 | extracted core (us) |
-| Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off, own row off_current) | <= 1 uA | 0.046 | 0.044 | 0.051 | 0.179 | extracted (uA) |
-| Start-up from en | en rises from a settled off state, counted from its edge, the startup bench's test (wake, own row wake) | <= 1 us | 0.404 | 0.569 | 0.501 | 0.401 | extracted |
-| Return after ten en cycles | IF common mode and supply current against the first operating point (`make toggle`, core alone drawn, before the trim DAC) | - | -0.06 mV, 0.002% | 0.03 mV, -0.001% | -0.13 mV, 0.005% | -0.03 mV, 0.001% | extracted core |
+| Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.372 | 0.531 | 0.464 | 0.367 | extracted |
+| Start-up on a 100 us ramp | supply current and IF common mode settled, from the ramp's start (`make ramp`) | - | 90.6 | 91.4 | 91.7 | 90.2 | extracted (us) |
+| Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off, own row off_current) | <= 1 uA | 0.046 | 0.044 | 0.051 | 0.178 | extracted (uA) |
+| Start-up from en | en rises from a settled off state, counted from its edge, the startup bench's test (wake, own row wake) | <= 1 us | 0.400 | 0.561 | 0.495 | 0.397 | extracted |
+| Start-up from en, short power-down | en low 0.1 us from the running state, the same test (wake_short, own row wake_short); en low 10 ns to 4 us at ss_cold: 0.355 to 0.559 us (`make wakeoff`) | <= 1 us | 0.273 | 0.386 | 0.305 | 0.305 | extracted |
+| Return after ten en cycles | IF common mode and supply current against the first operating point (`make toggle`) | - | -0.06 mV, -0.004% | -0.07 mV, -0.006% | -0.14 mV, -0.008% | -0.03 mV, -0.002% | extracted |
 | Supply power | LO on, mean over 200 to 300 ns, code zero (mix) | <= 12 mW at tt | 7.01 | 6.09 | 5.88 | 8.30 | extracted |
 | DSB noise figure | IF 10 MHz, estimate from .noise, the trim DAC at full code (noise) | <= 12 dB, stretch | 9.99 | 9.02 | 11.46 | 11.27 | model |
 | LO-to-RF isolation | LO 5 GHz, differential (iso) | >= 40 dB, stretch | 101.3 | 101.8 | 100.1 | 101.0 | extracted |
@@ -143,15 +147,16 @@ was aimed at, and the offset rows read over the 4 mV kept before the power-down 
 is 5 mV); both stand on signoff/pending with their attempts (doc/design-notes.md, Margin at low LO
 drive). The extracted IP numbers its devices anew, so the offset rows draw new samples against
 the step before (3.96, 4.51 and 4.26 mV then). The two-tone run was not made at ss_hot. The
-crossings, the ramp, the ten en cycles, the LO sweep and the two-tone runs in doc/records.md were
-run with the core alone drawn, before the trim DAC was added, and say so.
+crossings, the LO sweep and the two-tone runs in doc/records.md were run with the core alone
+drawn, before the trim DAC was added, and say so; the ramp and the ten en cycles were run again on
+the drawn IP with the bias's start-up leg as it now is.
 
 Each drawn cell's own configuration ends SIGNOFF PASS, with zero DRC errors in KLayout and Magic,
 LVS matched, and its row on the cell alone and extracted: jolmix_ip (the IP's gain at RF 4 GHz on
 Magic's netlist finger by finger, 11.22, 13.30 and 8.57 dB at tt, ss_cold and ff_hot),
 jolmix_core (core_cmfb_pm 86.2 to 86.7 deg at tt, ss_cold and ff_hot), jolmix_buf (the buffer's
 gain at IF 10 MHz into 1 pF, -0.65, -0.53 and -0.80 dB; at least -0.915 dB, A_buf of 0.9),
-jolmix_bias (vref within 2% of its final value after a supply step, 0.055, 0.361 and 0.118 us; at
+jolmix_bias (vref within 2% of its final value after a supply step, 0.059, 0.380 and 0.124 us; at
 most 0.5 us) and jolmix_trim (the DAC's full-scale current over I_pair, 10.97, 10.62 and 11.05%; at
 least 9.6%, which is DR-16's 26 mV at the outputs). The planted faults are caught: the start-up leg
 cut fails the startup row at every corner, the loads drawn at twice their length put the model's
@@ -205,7 +210,7 @@ generated and committed with their generator.
 
 ![CMFB loop gain by Tian's method at each corner and fast-cold](cmfb_loop.png)
 
-![Supply current after a 10 ns step (startup) and during a 100 us ramp (make ramp)](startup.png)
+![Supply current of the drawn IP after a 10 ns step (startup, `signoff sim` of 2026-12-26) and during a 100 us ramp (make ramp)](startup.png)
 
 ![The drawn core, 140 x 238 um (layout/png.py from build/layout/jolmix_core.gds)](jolmix_core_layout.png)
 
@@ -286,8 +291,10 @@ lower at fast and hot ones (0.44 to 0.53 V), so I_pair = vref / R_L moves less t
 | vlo | the supply less 20 uA x 15.9 kohm (15.7 kohm and the off switch XLOE's 0.2 kohm) and a switch replica's V_SG | 0.67 V |
 | vcm | 0.72 of a pair replica's V_GS, 0.28 of the supply and a constant injection | 1.39 V |
 
-A start-up leg injects a few uA into the beta multiplier while vcm is low, and is off (its gate
-held at vss) once the core runs. A keeper holds the PMOS gate line at vdd against leakage while
+A start-up leg injects a few uA into the beta multiplier while its gate line sx is high, and is
+off (sx held at vss by an NMOS on ng) once the core runs. sx is set to vdd while en is low, and a
+PMOS on vcm holds it up while vcm is low, so the leg acts from en's edge whatever a power-down of
+any length left on vcm. A keeper holds the PMOS gate line at vdd against leakage while
 the core is off, and 0.2 pF decoupling on each gate line keeps a supply step from starting the
 core by itself, so the start-up leg is needed, and the planted fault that cuts it is caught.
 
@@ -298,11 +305,11 @@ the lvt mirrors' line, the buffer and CMFB sources and the pair sources are off.
 (gate enb) hold ng, vbt (the tail and the vlo replica's sink), the CTAT cell's node a (else its
 follower stays half on from pcc's pull-up into the 85 kohm) and vlo at vss; a series PMOS cuts
 the vlo replica's path from vdd, so vlo's pull-down draws nothing and the switches are on at wake,
-as after a supply step. The start-up leg is held off by a series PMOS in its source and a
-pull-down on its gate line sx, because vcm falls to about 0.4 V with the core off and would turn
-its PMOS on. In the buffer a minimum NMOS pulls each output to vss. vbc, vref and vcm are not
-driven: vbc and vref fall through their own loads, and vcm, left near 0.4 to 0.5 V, keeps the
-keeper on. With en high the off switches are off: gain in mix and conv at tt and ff_hot moves by
+as after a supply step. A PMOS (gate en) sets the start-up leg's gate line sx to vdd, and an NMOS
+(gate en) in the leg's source keeps the set leg from joining pc's pull-up to ng's pull-down. In
+the buffer a minimum NMOS pulls each output to vss. vbc, vref and vcm are not driven: vbc and
+vref fall through their own loads, and vcm falls through its own network over microseconds to
+0.4 to 0.5 V, where it keeps the keeper on. With en high the off switches are off: gain in mix and conv at tt and ff_hot moves by
 1.3 mdB or less, vlo and vcs in the op bench by 0.25 mV or less at tt, ss_cold and ff_hot, and the
 CMFB's margin at tt by under 0.1 degree (`signoff sim` before and after).
 
@@ -457,14 +464,14 @@ switches' flicker noise.
 
 ## Layout
 
-![The drawn IP jolmix_ip, 264 x 437 um (layout/png.py from build/layout/jolmix_ip.gds): the core in the middle, the buffer and the trim DAC above it, the bias on its right beside the supply straps](jolmix_ip_layout.png)
+![The drawn IP jolmix_ip, 262 x 437 um (layout/png.py from build/layout/jolmix_ip.gds): the core in the middle, the buffer and the trim DAC above it, the bias on its right beside the supply straps](jolmix_ip_layout.png)
 
 jolmix_ip, the IP's top cell, is drawn by layout/jolmix_ip.tcl. It places the core, the trim DAC,
 the buffer and the bias, each drawn by its own script (layout/jolmix_core.tcl with
 jolmix_gm.tcl, jolmix_quad.tcl and jolmix_load.tcl; jolmix_trim.tcl; jolmix_buf.tcl;
 jolmix_bias.tcl) from the kit's device generators, all with the drawing helpers of
 layout/draw.tcl, and wires them with straight metal. `make layout` writes build/layout/CELL.gds
-for each cell; no GDS is committed. The IP is 264 x 437 um (115,400 um2); the chokes are not in it.
+for each cell; no GDS is committed. The IP is 262 x 437 um (114,500 um2); the chokes are not in it.
 
 | Pin | Layer | Where (um from the lower-left corner) |
 |---|---|---|
@@ -474,13 +481,13 @@ for each cell; no GDS is committed. The IP is 264 x 437 um (115,400 um2); the ch
 | outp, outn | metal4 | top edge, x = 11 and 165 |
 | code0 to code7 | metal3 | left edge, y = 362.19 to 367.79, 0.8 um apart |
 | en | metal2 | right edge, y = 96.26 |
-| vdd, vss | metal4 | two 4 um straps up the right side, x = 254.96 and 260.96, pins at their top ends |
+| vdd, vss | metal4 | two 4 um straps up the right side, x = 252.91 and 258.91, pins at their top ends |
 
 Floorplan. The core (140 x 238 um) sits on the IP's axis (x = 88) with its transconductor at the
 bottom. The LO pins leave the core's sides and run down columns 7 um out on both sides. The IF
 nodes leave the core's sides into columns 3 um out on both sides and run up to the buffer (50 x
 78 um) and the trim DAC (140 x 88 um) above the core, both on the axis; the outputs climb columns
-7 um out to the top edge. The bias (65 x 158 um) stands right of the core. Its lines run in
+7 um out to the top edge. The bias (63 x 160 um) stands right of the core. Its lines run in
 columns 11 to 25 um right of the core: vcs straight across at the core's vcs pin and up to the
 DAC; vlo, vref, vbp, enb and vcs into a channel above the core, each line of which crosses both IF
 columns alike; vcm, vbt and vbc into a channel below the core, over the vss bus, across both LO
@@ -521,13 +528,14 @@ measure.py turns a deck's waveforms into figures.
 | startup | t_start_us, i_final_ma, v_sx_mv | 10 ns supply step from 0 V, LO and RF at 0; v_sx_mv is the start-up leg's gate, near vss once the core runs |
 | off | i_off_ua, v_out_mv, c_en_ff | en falls at 50 ns from the on state, LO and RF at 0; means over 18 to 20 us (gear) |
 | wake | t_start_us, i_final_ma, t_cm_us | en rises at 500 ns from the off state, LO and RF at 0; startup's test from the edge (--t0) |
+| wake_short | t_start_us, i_final_ma, t_cm_us, t_rise | from the operating point en falls at 300 ns and rises toff later (0.1 us; `--at toff=...` for others), LO and RF at 0; startup's test from t_rise, en's rising edge at half the supply |
 | toggle | d_cm_mv, d_i_pct | recorded (`make toggle`): en 1 us off, 2 us on, ten times, LO and RF at 0; the first 0.5 us (from the operating point) against 1.5 to 2 us after the last wake |
 | iso | lo_rf_db | LO 5 GHz, RF sources at 0 V |
 | noise | nf_dsb_db and its parts | command: model/noise.py |
 | model | iip3_dbm, p1db_dbm, gain_4g_db, bw_mhz, vos_sigma_mv, nf_dsb_db and every part | command: model/jolmix_model.py |
 | model_check | err_db, err_signed_db | command: model/jolmix_model.py check |
 | twotone | iip3_dbm, im3_slope | recorded (`make twotone CORNER=...`): tones at 4.000 and 4.010 GHz, LO 3.950 GHz, IM3 at 40 and 70 MHz |
-| ramp | t_start_us, i_final_ma | recorded (`make ramp`): 100 us supply ramp |
+| ramp | t_start_us, i_final_ma, v_sx_mv | recorded (`make ramp`): 100 us supply ramp |
 | conv over LO levels | gain_db | recorded (`make losweep`): the conv bench at 300 to 900 mVpp, at tt and at ff_hot 1.71 V |
 | op | DC levels | recorded (`make op`) |
 | pairs | each pair's DC current | recorded (`make pairs`), schematic, 30 samples |

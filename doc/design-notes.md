@@ -445,6 +445,34 @@ XOP and XON 0.011 / 0.142 (outputs at 41 uV and 0.2 uV: the followers carry them
   gates at vss, the pair sources that vcs leaves on drive the IF loads, 347 to 499 uA in `make
   test`. Leaving XMSE out was the first candidate, but it read only 0.19 uA at ss_cold.
 
+### The wake after a short power-down took 2.83 us at ss_cold
+- Seen: the wake_short bench (the mixer running from its operating point, en low 0.1 us, the
+  startup bench's test counted from en's rising edge) read 2.83 us at ss_cold on the drawn IP
+  (limit 1 us) and 1.42 us on the schematic (`signoff sim`, 2026-12-26). The wake bench starts
+  from the settled off state and read 0.569 us, so it could not show this.
+- Cause: en low stopped the core and pulled sx to vss, but the leg's PMOS XMSP takes its gate from
+  vcm, which carries the RF pair's gate nodes (2 x 4.1 pF behind 14.7 kohm) and discharges only
+  through XRB and XNCM. On the schematic at ss_cold vcm was still 1.08 V at en's edge, which left
+  XMSP too little V_SG at 1.71 V: sx stayed under 0.06 V for 0.4 us after the edge, and the
+  supply current settled only 1.4 us after it.
+- Fix (the first attempt): the leg no longer waits for vcm. While en is low XMSD, now a PMOS (gate
+  en), sets sx to vdd, and XMSG, a minimum NMOS (gate en) in XMSU's source, keeps the set leg
+  from joining pc's pull-up to ng's pull-down. At en's edge XMSU conducts at once, and XMSN (gate
+  ng) clears sx as the core comes up; after a long power-down XMSP still holds sx up until vcm
+  rises. XMSE, the series PMOS that kept XMSP from pulling sx up against the old pull-down, had no
+  purpose left and is gone. In the layout XMSU and XMSG sit at the left end of the NMOS leg row,
+  XMSD at the left end of the mirror row, each by sx's trunk.
+- Result, drawn IP (`signoff sim`, 2026-12-26): wake_short 0.273, 0.386, 0.305 and 0.305 us at tt,
+  ss_cold, ss_hot and ff_hot; at ss_cold 0.355 to 0.559 us for en low 10 ns to 4 us, and at most
+  0.386 us at the twelve ends of supply and temperature with each process (`make wakeoff`). The
+  wake from the settled off state reads 0.400, 0.561, 0.495 and 0.397 us, the supply-step start-up
+  0.372, 0.531, 0.464 and 0.367 us, the off current 0.046, 0.044, 0.051 and 0.178 uA, all within
+  0.01 us or 0.001 uA of before.
+- Cost: sx carries 20.2 fF of wiring against 17.6 fF, and the bias row (vref within 2% after a
+  supply step, the bias alone) reads 0.380 us at ss_cold against 0.361 us (limit 0.5 us). en's
+  switched charge at the off bench is 42.9 fF at tt against 27.9 fF: two more gates and en's
+  tracks to them across the bias.
+
 ## Offset trim
 
 The trim DAC (ip/jolmix_trim.spice, written by tools/trim_netlist.py), the control logic

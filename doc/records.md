@@ -129,21 +129,21 @@ at the same corners on the same extracted core. With C_f at 2.07 pF the same run
 -6.55 and -7.04 dBm: the smaller C_f spends 0.3 to 0.4 dB of IIP3 at 4 GHz for its gain at
 5 GHz.
 
-## Supply ramp, extracted core
+## Supply ramp, drawn IP
 
-`make ramp`, 2026-12-25, on the extracted core before the trim DAC (chokes, buffer and bias as schematic, en tied to
-vdd): the supply ramps from 0 to its corner's value over 100 us, every node starting from 0 V, LO
-and RF at 0. The start-up measure is the startup bench's: t_start_us is counted from the start of
-the ramp, so it follows the ramp itself, and it is printed only when the final supply current
-lies within 25% of 3.9 mA. The bias started at every corner, and the start-up leg carries no
-current at the end.
+`make ramp`, 2026-12-26, on the drawn IP (jolmix_ip extracted, fingers joined, code zero; en tied
+to vdd) with the bias's start-up leg set while en is low: the supply ramps from 0 to its corner's
+value over 100 us, every node starting from 0 V, LO and RF at 0. The start-up measure is the
+startup bench's: t_start_us is counted from the start of the ramp, so it follows the ramp itself,
+and it is printed only when the final supply current lies within 25% of 3.9 mA. The bias started
+at every corner, and the start-up leg's gate sx is at most 0.18 mV at the end, so the leg is off.
 
-| Corner | Final supply current (mA) | Supply current within 5% and IF common mode within 20 mV of vref (us) | IF common mode within 20 mV of vref (us) | Start-up leg at the end |
+| Corner | Final supply current (mA) | Supply current within 5% and IF common mode within 20 mV of vref (us) | IF common mode within 20 mV of vref (us) | sx at the end (mV) |
 |---|---|---|---|---|
-| tt | 3.82 | 90.7 | 69.6 | under 1 fA |
-| ss_cold | 3.49 | 91.5 | 78.6 | under 1 fA |
-| ss_hot | 3.36 | 91.7 | 67.7 | under 1 fA |
-| ff_hot | 4.32 | 90.3 | 68.8 | under 1 fA |
+| tt | 3.90 | 90.6 | 69.5 | 0.002 |
+| ss_cold | 3.56 | 91.4 | 87.0 | 0.002 |
+| ss_hot | 3.44 | 91.7 | 67.7 | 0.007 |
+| ff_hot | 4.39 | 90.2 | 72.5 | 0.180 |
 
 ## Gain over the band at every corner, extracted core
 
@@ -172,20 +172,44 @@ signoff/pending.
 | tt at 1.71 V | 4.40 | 6.82 | 8.52 | 9.73 | 10.60 | 11.24 | 11.72 |
 | ff_hot at 1.71 V | 1.06 | 3.59 | 5.46 | 6.87 | 7.94 | 8.75 | 9.39 |
 
-## Power-down cycles, extracted core
+## Power-down cycles, drawn IP
 
-`make toggle`, 2026-12-25, on the extracted core before the trim DAC (bias and buffer schematic): en from a source with
-1 ns edges behind 100 ohm, ten times 1 us low and 2 us high, LO and RF at 0. The first operating
-point (the first 0.5 us, from the DC solution) against 1.5 to 2 us after the last wake.
+`make toggle`, 2026-12-26, on the drawn IP (jolmix_ip extracted, fingers joined, code zero) with
+the bias's start-up leg set while en is low: en from a source with 1 ns edges behind 100 ohm, ten
+times 1 us low and 2 us high, LO and RF at 0. The first operating point (the first 0.5 us, from
+the DC solution) against 1.5 to 2 us after the last wake.
 
 | Corner | IF common mode, last less first (mV) | Supply current, last against first (%) |
 |---|---|---|
-| tt | -0.061 | 0.0021 |
-| ss_cold | 0.027 | -0.0005 |
-| ss_hot | -0.133 | 0.0053 |
-| ff_hot | -0.032 | 0.0010 |
+| tt | -0.064 | -0.0042 |
+| ss_cold | -0.065 | -0.0056 |
+| ss_hot | -0.138 | -0.0077 |
+| ff_hot | -0.034 | -0.0017 |
 
 Every corner comes back within the 1 mV and 1% asked for.
+
+## Wake after a short power-down, drawn IP
+
+`make wakeoff`, 2026-12-26, on the drawn IP (jolmix_ip extracted, fingers joined, code zero) with
+the bias's start-up leg set while en is low: the wake_short bench, the mixer running from its
+operating point, en low for toff and then high, start-up counted from en's rising edge by the
+startup bench's test (supply current within 5% of its final value and IF common mode within 20 mV
+of vref). LO and RF at 0. The wake bench's settled off state reads 0.561 us at ss_cold.
+
+At ss_cold, against the time en was low:
+
+| toff | 10 ns | 30 ns | 0.1 us | 0.3 us | 1 us | 2 us | 4 us |
+|---|---|---|---|---|---|---|---|
+| Start-up (us) | 0.368 | 0.355 | 0.386 | 0.491 | 0.559 | 0.557 | 0.555 |
+
+en low 0.1 us, at both ends of the supply and of the temperature with each process (passives as
+the named corner: high for ss_cold, low for ff_hot, typical for tt):
+
+| Process | 1.71 V, -20 C | 1.89 V, -20 C | 1.71 V, 85 C | 1.89 V, 85 C |
+|---|---|---|---|---|
+| tt | 0.322 | 0.260 | 0.297 | 0.294 |
+| ss | 0.386 | 0.284 | 0.305 | 0.293 |
+| ff | 0.278 | 0.244 | 0.308 | 0.305 |
 
 ## DC levels, drawn IP
 
