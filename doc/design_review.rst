@@ -17,7 +17,8 @@ Results come from ``signoff run`` of signoff/jolmix.toml and of each drawn cell'
 2026-12-25, on the **drawn IP** (jolmix_ip drawn by layout/jolmix_ip.tcl with every block and the
 wiring between them, capacitance extracted, parallel fingers joined; the chokes as their coil
 model), unless the entry says schematic, names a recorded run (doc/records.md) or says the core
-alone was drawn (the step before). Severities: *blocks* (a row fails or a check passes falsely),
+alone was drawn (the step before); RV-16's result comes from the run that ``make test`` made in
+.ci/run on a clean clone of 67b9c72, 2026-12-26. Severities: *blocks* (a row fails or a check passes falsely),
 *margin* (a row holds with too little room), *minor*.
 
 .. list-table::

@@ -67,14 +67,11 @@ its pins are in the datasheet.
 
 ## Results
 
-The figures below come from `signoff run signoff/jolmix.toml` of 2026-12-25 in the work tree (the
-run that `make test` makes) on the **drawn IP**: jolmix_ip as drawn, capacitance extracted, its
+The figures below come from the run of signoff/jolmix.toml that `make test` made in .ci/run on a
+clean clone of 67b9c72 (2026-12-26), on the **drawn IP**: jolmix_ip as drawn, capacitance extracted, its
 parallel fingers joined into the schematic's devices (`make extracted`), so every block and the
 wiring between them is extracted; the chokes are the coil's lumped model outside it. signoff's
-own tables call such a run "on the schematic" because the chokes are. The start-up rows and the
-supply current with en low come from `signoff sim` runs of 2026-12-26 with the bias's start-up
-leg as it now is (set while en is low); the other rows from the run of 2026-12-25, before that
-change to the bias. Rows marked model come from
+own tables call such a run "on the schematic" because the chokes are. Rows marked model come from
 the Python model (model/), whose parameters come from block benches run at the same corner on the
 same extracted blocks; rows marked logic from the logic bench (RTL under Icarus) or the flow.
 Every configuration ends SIGNOFF PASS. doc/datasheet.md holds the full table and the plots;
@@ -89,11 +86,11 @@ doc/records.md holds the recorded runs.
 | Gain at IF 264 MHz under IF 10 MHz (dB) | <= 3 | 0.92 | 1.44 | 2.04 | 0.50 | extracted |
 | IIP3 (dBm, available power of 100 ohm) | >= -10 | -7.27 | -6.94 | -6.15 | -7.49 | model |
 | Model gain at 4 GHz against transistors (dB) | <= 0.5 | 0.070 | 0.074 | 0.042 | 0.064 | model and extracted |
-| Offset sigma before trim, 30 samples, LO 4.0 / 3.1 / 5.0 GHz (mV) | <= 5 at tt | 4.12 / 4.64 / 4.41 | | | | extracted |
-| Offset after the trim search, sigma and worst of 30 samples, LO 3.1 / 4.0 / 5.0 GHz (mV) | sigma <= 0.5, each within 1 | 0.14 / 0.13 / 0.21, worst 0.49 / 0.25 / 0.66 | | | | extracted, RTL in the loop |
+| Offset sigma before trim, 30 samples, LO 4.0 / 3.1 / 5.0 GHz (mV) | <= 5 at tt | 4.08 / 4.64 / 4.39 | | | | extracted |
+| Offset after the trim search, sigma and worst of 30 samples, LO 3.1 / 4.0 / 5.0 GHz (mV) | sigma <= 0.5, each within 1 | 0.16 / 0.22 / 0.24, worst 0.31 / 0.63 / 0.71 | | | | extracted, RTL in the loop |
 | Trim DAC full scale, smaller of +-127 (mV) | >= 26 | 34.90 | 40.05 | 35.84 | 29.01 | extracted |
 | Trim DAC LSB (mV) | <= 0.35 | 0.275 | 0.315 | 0.282 | 0.228 | extracted |
-| Trim DAC worst DNL and smallest step, 30 samples (LSB) | DNL <= 1, step > 0 | 0.41, 0.63 | | | | extracted |
+| Trim DAC worst DNL and smallest step, 30 samples (LSB) | DNL <= 1, step > 0 | 0.32, 0.68 | | | | extracted |
 | Band hop, full-scale sign flip, band's edge to within 1 mV (ns) | <= 9.5 | 5.65 | 6.23 | 6.62 | 5.22 | extracted, RTL in the loop |
 | Searches within 1 LSB, 1000 noisy cases, LSB 0.27 / 0.2 mV (%) | >= 99 | 100 / 99.6 | | | | logic |
 | Logic leakage, ff_100C_1v95 (uA) | <= 2 | 1.937 | | | | logic, flow |
@@ -106,7 +103,7 @@ doc/records.md holds the recorded runs.
 | Supply power, LO on (mW) | <= 12 at tt | 7.01 | 6.09 | 5.88 | 8.30 | extracted |
 | DSB noise figure, IF 10 MHz, trim DAC at full code (dB) | <= 12, stretch | 9.99 | 9.02 | 11.46 | 11.27 | model, estimate from .noise |
 | LO-to-RF isolation at 5 GHz (dB) | >= 40, stretch | 101.3 | 101.8 | 100.1 | 101.0 | extracted |
-| IIP2 at 3 sigma, 8 samples (dBm) | >= +30, stretch | +24.3 (worst sample +29.8) | | | | extracted |
+| IIP2 at 3 sigma, 8 samples (dBm) | >= +30, stretch | +26.1 (worst sample +30.7) | | | | extracted |
 
 The drawn cells' own configurations add one row each, on the cell alone and extracted: the
 buffer's gain at IF 10 MHz into 1 pF (-0.65, -0.53 and -0.80 dB at tt, ss_cold and ff_hot; at
@@ -121,8 +118,9 @@ stands on signoff/pending with its figure: the switches' threshold mismatch sets
 IP with only the core drawn (the step before), the drawn IP's wiring and blocks take 0.08 to 0.11
 dB of gain at 5 GHz and add 0.24 to 0.53 dB to the IF droop at 264 MHz (2.04 dB at ss_hot against
 1.51). The extracted netlist draws its mismatch samples anew, so the offset rows before trim read
-4.12, 4.64 and 4.41 mV (3.96, 4.51 and 4.26 before), under 5 mV but over the 4 mV aimed at since
-the power-down step; that stands on signoff/pending with the second draw (2.96, 3.41 and 3.21 mV). At
+4.08, 4.64 and 4.39 mV (3.96, 4.51 and 4.26 with the core alone drawn), under 5 mV but over the
+4 mV aimed at since the power-down step; that stands on signoff/pending with a second draw (2.96,
+3.41 and 3.21 mV, on the IP before the bias's start-up change). At
 tt the LO level moves the gain at 5 GHz by -1.20 and +1.51 dB at 500 and 800 mVpp against
 600 mVpp (`make losweep`, with the core alone drawn), more than the 1 dB aimed at; that stands on
 signoff/pending too. The logic's own supply stays on with en low: the IP's off current,

@@ -43,7 +43,7 @@ section Layout). fp and fn are the fold nodes: each takes a 10 nH choke to vdd o
 (1.0 mA DC each; the benches model the coil as 10 nH in series with 31.4 ohm). The mixer as the
 specification and the benches see it is `jolmix rfp rfn lop lon outp outn en code0 code1 code2
 code3 code4 code5 code6 code7 vdd vss` (ip/jolmix.spice): jolmix_ip with its two chokes. DC
-levels come from `make op` (the op bench, 2026-12-25, the drawn IP, LO and RF sources at 0 V, code
+levels come from `make op` (the op bench, 2026-12-26, the drawn IP, LO and RF sources at 0 V, code
 zero). The logic's pins are in the section Offset trim.
 
 | Pin | Type | DC level | Function |
@@ -78,15 +78,13 @@ models. Passives are the res and cap corners.
 
 ## Electrical characteristics
 
-Unless a row names a recorded run, every figure comes from `signoff run signoff/jolmix.toml` of
-2026-12-25 in the work tree (the run that `make test` makes), on the drawn IP: jolmix_ip drawn by
+Unless a row names a recorded run, every figure comes from the run of signoff/jolmix.toml that
+`make test` made in .ci/run on a clean clone of 67b9c72 (2026-12-26), on the drawn IP: jolmix_ip drawn by
 layout/jolmix_ip.tcl with every block and the wiring between them, its capacitance extracted and
 its parallel fingers joined into the schematic's devices (`make extracted`), with the chokes as
 the coil's lumped model outside it. signoff's own table calls such a run "on the schematic"
-because the chokes are. The rows of start-up, start-up from en, supply current with en low and
-en's switched charge come from `signoff sim` runs of 2026-12-26 on the drawn IP with the bias's
-start-up leg as it now is (set while en is low); the other rows come from the run of 2026-12-25,
-before that change to the bias. "extracted core" marks a recorded run made with the core alone drawn. Model figures come from the model bench in the same run, logic figures from the
+because the chokes are. en's switched charge comes from the off bench of `signoff sim`
+on the same IP, 2026-12-26. "extracted core" marks a recorded run made with the core alone drawn. Model figures come from the model bench in the same run, logic figures from the
 ctrl and ctrl_flow benches. The trim code is zero in every row but the trim's own. RF and LO come from 50 ohm sources (LO 600
 mVpp differential, RF 5 mV peak differential), each output drives 1 pF, and gain is the
 differential IF at the outputs over the differential RF at the pins.
@@ -106,15 +104,15 @@ differential IF at the outputs over the differential RF at the pins.
 | Input 1 dB compression | RF 4 GHz, from the model's cubic | - | -16.8 | -16.5 | -15.5 | -16.9 | model (dBm) |
 | Model against transistors | gain at RF 4.000 GHz, abs(model - transistor) (model_check) | <= 0.5 dB | 0.070 | 0.074 | 0.042 | 0.064 | model and extracted |
 | IF bandwidth | -3 dB from IF 10 MHz, RF 4 GHz | - | 386 | 352 | 309 | 427 | model (MHz) |
-| Offset sigma | LO 4.0 GHz, no RF, 30 mismatch samples, code zero (offset) | <= 5 mV at tt | 4.12 (2.96 on a second draw) | | | | extracted |
-| Offset sigma | LO 3.1 and 5.0 GHz (own rows offset_lo31, offset_lo50) | <= 5 mV at tt | 4.64, 4.41 (3.41, 3.21 on a second draw) | | | | extracted |
+| Offset sigma | LO 4.0 GHz, no RF, 30 mismatch samples, code zero (offset) | <= 5 mV at tt | 4.08 (2.96 on a second draw, before the bias's last change) | | | | extracted |
+| Offset sigma | LO 3.1 and 5.0 GHz (own rows offset_lo31, offset_lo50) | <= 5 mV at tt | 4.64, 4.39 (3.41, 3.21 on that second draw) | | | | extracted |
 | Offset sigma | from sizes and the kit's mismatch coefficients | - | 3.99 | 4.33 | 3.87 | 3.66 | model (mV) |
-| Offset after the trim search | LO 3.1 / 4.0 / 5.0 GHz, 30 samples, noiseless comparator, N = 1 (trim, rows trim_sigma_*, trim_worst_*) | sigma <= 0.5 mV, every sample within 1 mV | sigma 0.14 / 0.13 / 0.21, worst 0.49 / 0.25 / 0.66 | | | | extracted, RTL in the loop (mV) |
+| Offset after the trim search | LO 3.1 / 4.0 / 5.0 GHz, 30 samples, noiseless comparator, N = 1 (trim, rows trim_sigma_*, trim_worst_*) | sigma <= 0.5 mV, every sample within 1 mV | sigma 0.16 / 0.22 / 0.24, worst 0.31 / 0.63 / 0.71 | | | | extracted, RTL in the loop (mV) |
 | Offset after the trim search, sigma | LSB / sqrt(3) | - | 0.17 | 0.19 | 0.17 | 0.14 | model (mV) |
 | CMFB phase margin | loop broken between vcs_o and vcs (cmfb) | >= 50 deg | 86.2 | 86.3 | 86.6 | 86.7 | extracted |
 | CMFB phase margin, fast and cold | ff, 1.89 V, -20 C (cmfb_pm_fc) | >= 50 deg | | | | 85.8 | extracted |
 | CMFB unity gain | | - | 6.1 | 5.7 | 4.6 | 5.8 (8.1 at -20 C) | extracted (MHz) |
-| IF common mode less vref | operating point (own row cmfb_cm) | within 20 mV | -0.3 | -2.2 | 0.0 | 2.1 | extracted (mV) |
+| IF common mode less vref | operating point (own row cmfb_cm) | within 20 mV | -0.3 | -2.2 | 0.0 | 2.0 | extracted (mV) |
 | Start-up time | 10 ns supply step, from 0 V (startup) | <= 1 us | 0.372 | 0.531 | 0.464 | 0.367 | extracted |
 | Start-up on a 100 us ramp | supply current and IF common mode settled, from the ramp's start (`make ramp`) | - | 90.6 | 91.4 | 91.7 | 90.2 | extracted (us) |
 | Supply current, en low | mean of 18 to 20 us after en falls, LO and RF at 0 (off, own row off_current) | <= 1 uA | 0.046 | 0.044 | 0.051 | 0.178 | extracted (uA) |
@@ -127,11 +125,11 @@ differential IF at the outputs over the differential RF at the pins.
 | Trim DAC full scale | the smaller of codes +127 and -127 against code 0, LO on (dac_fs, row trim_fs) | >= 26 mV | 34.90 | 40.05 | 35.84 | 29.01 | extracted (mV) |
 | Trim DAC LSB | codes +127 to -127 over 254, LO on (row trim_lsb) | <= 0.35 mV | 0.275 | 0.315 | 0.282 | 0.228 | extracted (mV) |
 | Trim DAC LSB | I_unit R_IF A_buf | - | 0.286 | 0.330 | 0.294 | 0.237 | model (mV) |
-| Trim DAC DNL | largest over every code, LO at rest, 30 samples (dac, rows trim_dnl, trim_monotonic) | <= 1 LSB, monotonic | 0.41 (smallest step 0.63) | | | | extracted (LSB) |
+| Trim DAC DNL | largest over every code, LO at rest, 30 samples (dac, rows trim_dnl, trim_monotonic) | <= 1 LSB, monotonic | 0.32 (smallest step 0.68) | | | | extracted (LSB) |
 | Band hop | band 0 at +127 to band 1 at -127, band's edge to the IF DC within 1 mV, logic delay 2 ns (hop) | <= 9.5 ns | 5.65 | 6.23 | 6.62 | 5.22 | extracted, RTL in the loop |
 | Trim after en rises | code +127, the DAC's output within 1 mV of its final value, counted from en's edge (a wake run with the DAC's first cut of 127 one-finger devices, whose gate line carries the same 127 fingers; core alone drawn) | - | 0.87 | | | | extracted core (us) |
-| IIP2 | tones 4.000 and 4.020 GHz at -30 dBm each, LO 3.940 GHz, IM2 at 20 MHz, 8 samples (iip2, stretch row) | >= +30 dBm at 3 sigma, stretch | +24.3 at 3 sigma; samples +29.8 to +48.3 | | | | extracted (dBm) |
-| IM2 slope | -35 against -30 dBm a tone, every sample | - | 1.89 to 2.06 | | | | extracted |
+| IIP2 | tones 4.000 and 4.020 GHz at -30 dBm each, LO 3.940 GHz, IM2 at 20 MHz, 8 samples (iip2, stretch row) | >= +30 dBm at 3 sigma, stretch | +26.1 at 3 sigma; samples +30.7 to +50.4 | | | | extracted (dBm) |
+| IM2 slope | -35 against -30 dBm a tone, every sample | - | 1.93 to 2.13 | | | | extracted |
 | Logic: searches within one LSB | 1000 seeded cases, offsets of 5 mV sigma, 0.6 mV rms of noise at dc_sign, N = 255 (ctrl) | >= 99% | 100% (99.6% at LSB 0.2 mV, 100% at 0.35 mV) | | | | logic |
 | Logic: timing | setup at 100 MHz (ss_n40C_1v60), hold (ff_100C_1v95), band to code (ss_n40C_1v60) (ctrl_flow) | >= 0 ns, >= 0 ns, <= 2 ns | +0.218, +0.183, 1.782 | | | | logic, routed |
 | Logic: leakage | power report with ff_100C_1v95 (ctrl_flow) | <= 2 uA | 1.937 | | | | logic, routed |
@@ -141,12 +139,13 @@ differential IF at the outputs over the differential RF at the pins.
 | Tail's common source | LO on (own row tail_headroom) | >= 0.3 V | 0.408 | 0.363 | 0.378 | 0.468 | extracted |
 
 Every row holds at every corner it names, except the stretch row IIP2: at 3 sigma it reads
-+24.3 dBm against the +30 dBm aimed at, set by the switches' threshold mismatch (doc/design-notes.md,
++26.1 dBm against the +30 dBm aimed at, set by the switches' threshold mismatch (doc/design-notes.md,
 IIP2), and stands on signoff/pending. The LO level moves the gain at tt by more than the 1 dB that
 was aimed at, and the offset rows read over the 4 mV kept before the power-down step (their limit
 is 5 mV); both stand on signoff/pending with their attempts (doc/design-notes.md, Margin at low LO
-drive). The extracted IP numbers its devices anew, so the offset rows draw new samples against
-the step before (3.96, 4.51 and 4.26 mV then). The two-tone run was not made at ss_hot. The
+drive). The extracted IP numbers its devices anew, so the offset rows draw new samples whenever a
+drawn block gains or loses a device (3.96, 4.51 and 4.26 mV with the core alone drawn; 4.12, 4.64
+and 4.41 mV on the drawn IP before the bias's start-up change). The two-tone run was not made at ss_hot. The
 crossings, the LO sweep and the two-tone runs in doc/records.md were run with the core alone
 drawn, before the trim DAC was added, and say so; the ramp and the ten en cycles were run again on
 the drawn IP with the bias's start-up leg as it now is.

@@ -472,6 +472,11 @@ XOP and XON 0.011 / 0.142 (outputs at 41 uV and 0.2 uV: the followers carry them
   supply step, the bias alone) reads 0.380 us at ss_cold against 0.361 us (limit 0.5 us). en's
   switched charge at the off bench is 42.9 fF at tt against 27.9 fF: two more gates and en's
   tracks to them across the bias.
+- Draws: `make test` on a clean clone of 67b9c72 gave the same start-up, wake and off figures.
+  Its mismatch samples differ from the run before, because the IP's devices are numbered anew once
+  the bias gains and loses a device. The offset rows read 4.08, 4.64 and 4.39 mV (4.12, 4.64 and
+  4.41 before). The trim's worst residuals are 0.31, 0.63 and 0.71 mV (0.49, 0.25 and 0.66), and
+  IIP2 at 3 sigma is +26.1 dBm (+24.3). Every row holds on the new draw, as on the old one.
 
 ## Offset trim
 

@@ -11,23 +11,27 @@ were made; those rerun on the drawn IP say so.
 
 ## Offset on two draws, drawn IP
 
-The three offset rows at code zero on the drawn IP: the draw of `signoff run signoff/jolmix.toml`
-(seeds 1 to 30, the run of 2026-12-25 that the datasheet quotes) and a second draw, `signoff sim
-signoff/jolmix.toml offset --corner tt --seed 2`, 2026-12-25, both 30 samples at tt. The extracted
-IP numbers its devices anew, so both draws differ from those of the core alone drawn (kept below
-them).
+The three offset rows at code zero on the drawn IP, 30 samples at tt each: the draw of the run of
+signoff/jolmix.toml that `make test` made in .ci/run on a clean clone of 67b9c72 (seeds 1 to 30,
+2026-12-26, the run that the datasheet quotes); and, on the drawn IP before the bias's start-up
+leg gained and lost a device, the draw of `signoff run signoff/jolmix.toml` (seeds 1 to 30) and a
+second draw, `signoff sim signoff/jolmix.toml offset --corner tt --seed 2`, both 2026-12-25. The
+extracted IP numbers its devices anew whenever a block gains or loses a device, so each of these
+draws differs from the others and from those of the core alone drawn (kept below them). The
+samples' span is at LO 4.0 GHz.
 
 | Draw | LO 4.0 GHz sigma (mV) | LO 3.1 GHz sigma (mV) | LO 5.0 GHz sigma (mV) | Samples from, to (mV) |
 |---|---|---|---|---|
-| drawn IP, seeds 1 to 30 | 4.12 | 4.64 | 4.41 | -8.3 to +9.4 |
-| drawn IP, --seed 2 | 2.96 | 3.41 | 3.21 | -10.1 to +4.2 |
+| drawn IP, seeds 1 to 30 (CI of 67b9c72) | 4.08 | 4.64 | 4.39 | -7.5 to +9.5 |
+| drawn IP before the bias's start-up change, seeds 1 to 30 | 4.12 | 4.64 | 4.41 | -8.3 to +9.4 |
+| drawn IP before the bias's start-up change, --seed 2 | 2.96 | 3.41 | 3.21 | -10.1 to +4.2 |
 | core alone drawn, seeds 1 to 30 (CI, before this step) | 3.96 | 4.51 | 4.26 | -13.2 to +7.4 |
 | core alone drawn, --seed 2 | 3.74 | 4.29 | 4.04 | -8.2 to +10.8 |
 
-Every row holds its 5 mV limit on both draws. The two draws of the drawn IP lie 28 to 36% apart,
+Every row holds its 5 mV limit on every draw. The two draws of 2026-12-25 lie 28 to 36% apart,
 where two 30-sample sigmas differ by about 18% rms (13% each); the model reads 3.99
-mV at LO 4.0 GHz. On the first draw all three rows stand over the 4 mV aimed at before the trim
-step (signoff/pending, offset_hold).
+mV at LO 4.0 GHz. On CI's draw all three rows stand over the 4 mV aimed at before the trim step
+(signoff/pending, offset_hold).
 
 ## IIP2, extracted core
 
@@ -213,7 +217,7 @@ the named corner: high for ss_cold, low for ff_hot, typical for tt):
 
 ## DC levels, drawn IP
 
-`make op`, 2026-12-25, on the drawn IP (jolmix_ip extracted, fingers joined): the operating point
+`make op`, 2026-12-26, on the drawn IP (jolmix_ip extracted, fingers joined): the operating point
 with the LO and RF sources at 0 V, the trim code zero.
 
 | Corner | Supply current (mA) | outp, outn (V) | ifp, ifn (V) | vref (V) | fp, fn (V) | vcm (V) | vlo (V) | vcs (V) | vbp (V) | vbt (V) | vbc (V) |
