@@ -67,13 +67,18 @@ layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/jolmix_core.gds doc/jolmix_core_layout.png
 	$(PYTHON_EXE) layout/png.py build/layout/jolmix_ip.gds doc/jolmix_ip_layout.png
 
-# the configurations side by side, each into its own log, printed in turn once both have ended
+# the drawn cells' configurations side by side, then signoff/jolmix.toml alone, so that its longest
+# runs (the flat bench's five transients) do not share the cores with them; each into its own log,
+# printed in turn once all have ended
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: rtl
 	@mkdir -p build; status=0; pids=""; \
-	for config in $(CONFIGS); do \
+	for config in $(CELL_CONFIGS); do \
 	  $(SIGNOFF) run -j $(JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG) > build/signoff-$$(basename $(CONFIG) .toml).log 2>&1 || status=1; \
 	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; exit $$status
 
 test:
