@@ -165,8 +165,9 @@ Recorded runs outside CI, each into build/records:
     python3 tools/trim_netlist.py   # writes ip/jolmix_trim.spice
 
 `make test` builds the layouts and their extractions, then runs `signoff run` on every
-configuration under signoff/ side by side: jolmix.toml (the mixer), jolmix_ip.toml (the drawn IP),
-jolmix_core.toml, jolmix_buf.toml, jolmix_bias.toml and jolmix_trim.toml (the drawn blocks). This project needs the `signoff` command (the sign-off tool of this
+configuration under signoff/: jolmix_ip.toml (the drawn IP), jolmix_core.toml, jolmix_buf.toml,
+jolmix_bias.toml and jolmix_trim.toml (the drawn blocks) side by side, then jolmix.toml (the mixer)
+alone. This project needs the `signoff` command (the sign-off tool of this
 workplace) besides ngspice (with its Icarus co-simulation library), Icarus Verilog, Magic, Netgen,
 KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A kit under
 $PDK_ROOT; `.ci/run` installs the rest. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
