@@ -1,6 +1,7 @@
 """Compression and IIP3 of jolmix: the transconductor's, the quad's and the followers' third-order
 terms, each from a block bench at the corner, cascaded to the input."""
 import cmath
+import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -316,7 +317,13 @@ def measure(corner):
     h_in = complex(values["h_re"], values["h_im"])
     r_load = corner.run("lin_load", load_deck(corner), wanted=["r_load"])["r_load"]
 
-    corner.run("lin_gm", gm_deck(corner))
+    # the three transients are independent decks of one thread each: run them side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        running = [pool.submit(corner.run, "lin_gm", gm_deck(corner)),
+                   pool.submit(corner.run, "lin_quad", quad_deck(corner), ["v_if"]),
+                   pool.submit(corner.run, "lin_buf", buffer_deck(corner))]
+        _, values, _ = [future.result() for future in running]
+
     firsts, thirds, amplitudes = [], [], []
     for name in ("gm_low.dat", "gm_high.dat"):
         data = corner.load(name)
@@ -326,12 +333,10 @@ def measure(corner):
         amplitudes.append(abs(pin))
     g1, g3 = cubic_from_harmonics(amplitudes, firsts, thirds)
 
-    values = corner.run("lin_quad", quad_deck(corner), wanted=["v_if"])
     files = ("quad_low.dat", "quad_high.dat")
     k1, r_quad = two_tone(corner, files, QUAD_LEVELS, ("v(ifp)", "v(ifn)"), (200e-9, 300e-9))
     _, r_quad_buf = two_tone(corner, files, QUAD_LEVELS, ("v(outp)", "v(outn)"), (200e-9, 300e-9))
 
-    corner.run("lin_buf", buffer_deck(corner))
     b1, r_buf = two_tone(corner, ("buf_low.dat", "buf_high.dat"), BUF_LEVELS, ("v(outp)", "v(outn)"),
                          (100e-9, 200e-9))
     return Parameters(g1=g1, r_gm=complex(g3 / g1), k1=k1, r_quad=r_quad, b1=b1, r_buf=r_buf, h_in=h_in,

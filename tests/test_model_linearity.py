@@ -178,7 +178,9 @@ def test_a_failed_run_raises(corner, monkeypatch):
 
 
 def test_a_garbled_wrdata_file_raises(corner, monkeypatch):
-    fake_ngspice(monkeypatch, {"lin_input": "h_re = 0.99\nh_im = 0\n", "lin_load": "r_load = 1790\n"})
+    # the three transients run before any of their files is read: lin_quad's value is given
+    fake_ngspice(monkeypatch, {"lin_input": "h_re = 0.99\nh_im = 0\n", "lin_load": "r_load = 1790\n",
+                               "lin_quad": "v_if = 0.1\n"})
     for name in ("gm_low.dat", "gm_high.dat"):
         shutil.copy(CASES / "garbled.dat", corner.folder / name)
     with pytest.raises(spice.ModelError, match="not a number"):

@@ -689,3 +689,17 @@ sim` runs at tt, and from the whole run of signoff/jolmix.toml, as each line say
   IF capacitance.
 - Open: the rows hold; the ctrl bench's default wait (W = 8 clocks) and majority (N = 255) are
   what the receiver runs, and the transistor bench runs the shortest (W = 1, N = 1).
+
+### The model bench ran out of time in CI, and the IIP3 row failed with it
+- Seen: `make test` in CI on a clean clone of 7caa98d (2026-12-26, 6023 s) ended SIGNOFF FAIL for
+  jolmix: the spec check failed, and the faults check could not judge load_length_doubled, since
+  the IIP3 row (a figure of the model bench) failed without the fault too. The part of CI's
+  output that was kept does not hold the spec rows' lines.
+- Cause (inferred from the run folders of the clean clone of 34a7ed8, not seen in CI's own): the
+  model bench's folders span 28.4 to 29.1 min a corner under make test's load, against signoff's
+  30 min time-out, and a bench that times out gives no figure. Its longest thread ran the
+  linearity transients lin_gm, lin_quad and lin_buf one after another (118, 154 and 38 s alone
+  at ff_hot); CI's whole run took 20% longer than the local clean clone of 67b9c72.
+- Fix: model/linearity.py runs the three transients side by side. Alone at ff_hot the model bench
+  took 2.5 min against 5.5 min, and printed the same figures. The model and conv benches have
+  60 min (conv's folders span 18 to 19 min a corner under the same load).
