@@ -703,3 +703,7 @@ sim` runs at tt, and from the whole run of signoff/jolmix.toml, as each line say
 - Fix: model/linearity.py runs the three transients side by side. Alone at ff_hot the model bench
   took 2.5 min against 5.5 min, and printed the same figures. The model and conv benches have
   60 min (conv's folders span 18 to 19 min a corner under the same load).
+- Result: `.ci/run` on a clean clone of 337e9d1 with an empty HOME exited 0 in 4700 s; jolmix
+  passed 54 of 54 spec items (IIP3 -7.49 dBm at ff_hot, model) and 5 of 5 faults. Under make
+  test's load the model bench's folders spanned 16.8 to 17.1 min a corner, conv's 17.7 to 18.6 min
+  and flat's at tt 20.4 min.
