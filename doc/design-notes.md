@@ -701,7 +701,8 @@ sim` runs at tt, and from the whole run of signoff/jolmix.toml, as each line say
   linearity transients lin_gm, lin_quad and lin_buf one after another (118, 154 and 38 s alone
   at ff_hot); CI's whole run took 20% longer than the local clean clone of 67b9c72.
 - Fix: model/linearity.py runs the three transients side by side. Alone at ff_hot the model bench
-  took 2.5 min against 5.5 min, and printed the same figures. The model and conv benches have
+  took 2.5 min against 5.5 min; the 30 figures that `signoff sim` shows on its summary line
+  were the same in both runs (the other 68 were not compared). The model and conv benches have
   60 min (conv's folders span 18 to 19 min a corner under the same load).
 - Result: `.ci/run` on a clean clone of 337e9d1 with an empty HOME exited 0 in 4700 s; jolmix
   passed 54 of 54 spec items (IIP3 -7.49 dBm at ff_hot, model) and 5 of 5 faults. Under make
